@@ -1,0 +1,64 @@
+di/dt monitor woken by its sequencer, then read on ramps of +-20 mA/ns
+.include $ROOT/benches/coil.spice
+.include $ROOT/benches/seq_cosim.spice
+.include $ROOT/circuit/didt_core.spice
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VDIG vdd_dig 0 {vdd_dig}
+
+* CLOCK, RESET AND POWER-DOWN
+* pd falls at 100 ns, which is time zero of every figure below.
+VCLK clk_src 0 PULSE(0 {vdd_dig} 2n 100p 100p 4.9n 10n)
+RCLK clk_src clk 50
+VRST rst_src 0 PWL(0 0 20n 0 20.1n {vdd_dig})
+RRST rst_src rst_n 50
+VPD pd_src 0 PWL(0 {vdd_dig} 100n {vdd_dig} 100.1n 0)
+RPD pd_src pd 50
+
+* SEQUENCER
+XSEQ vdd_dig 0 clk rst_n pd seq_bias seq_amp seq_clamp_n ready didt_seq_cosim
+XBB en_bias seq_bias vdd_dig 0 sg13g2_buf_1
+XBA en_amp seq_amp vdd_dig 0 sg13g2_buf_1
+XBC clamp_n seq_clamp_n vdd_dig 0 sg13g2_buf_1
+
+* LINE AND COIL
+* Ramps of +20 and -20 mA/ns start 5 us after enable, each slope change spread over 0.2 ns.
+VLINE line_in 0 1.2
+XCOIL line_in line_out coilp coiln didt_coil
+ILOAD line_out 0 PWL(0 0.1 5120n 0.1 5120.2n 0.102 5128n 0.258 5128.2n 0.260 5140n 0.260 5140.2n 0.258
++ 5148n 0.102 5148.2n 0.100 5160n 0.100)
+RLOAD line_out 0 1k
+
+* MACRO AND LOAD
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n didt_core
+CLP outp 0 300f
+CLN outn 0 300f
+
+.options method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(ready) v(pd) v(vdd_dig)
+tran 100p 5160n 0 1n
+let vd = v(outp) - v(outn)
+meas tran vdig find v(vdd_dig) at=10n
+let half = vdig / 2
+
+* READY
+meas tran t_pd when v(pd)=$&half fall=1
+meas tran t_ready when v(ready)=$&half rise=1
+let ready_time = (t_ready - t_pd) * 1e9
+echo "ready_ns = $&ready_time"
+
+* WAKE-UP SETTLING
+meas tran vd_wake find vd at=1100n
+meas tran vd_final avg vd from=5000n to=5100n
+let settle = abs(vd_wake - vd_final) * 1000
+echo "settle_mv = $&settle"
+
+* SENSITIVITY
+meas tran vd_up avg vd from=5125n to=5128n
+meas tran vd_down avg vd from=5145n to=5148n
+let sens = (vd_up - vd_down) * 1000 / 40
+echo "sens_mv_per_ma_ns = $&sens"
+.endc
+.end

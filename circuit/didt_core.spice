@@ -1,0 +1,32 @@
+.subckt didt_core vdd vss coilp coiln outp outn en_bias en_amp clamp_n
+
+* CONTROL BUFFERS
+XBB en_bias_i en_bias vdd vss sg13g2_buf_1
+XBA en_amp_i en_amp vdd vss sg13g2_buf_1
+XBC clamp_n_i clamp_n vdd vss sg13g2_buf_1
+
+* REFERENCE
+XBIAS vdd vss en_bias_i nbias vcm didt_bias
+
+* SIGNAL PATH
+XS1 vdd vss coilp coiln s1p s1n nbias vcm en_amp_i didt_stage1
+XS2 vdd vss s1p s1n s2p s2n nbias en_amp_i didt_stage2
+XF vdd vss s2p s2n outp outn nbias en_amp_i didt_follower
+XC vdd vss outp outn clamp_n_i en_amp_i didt_clamp
+
+* WIRING
+XWIP coilp vss cparasitic c=5f
+XWIN coiln vss cparasitic c=5f
+XWS1P s1p vss cparasitic c=6f
+XWS1N s1n vss cparasitic c=6f
+XWS2P s2p vss cparasitic c=6f
+XWS2N s2n vss cparasitic c=6f
+XWOP outp vss cparasitic c=10f
+XWON outn vss cparasitic c=10f
+XWNB nbias vss cparasitic c=30f ; runs to every block
+XWCM vcm vss cparasitic c=8f
+XWEB en_bias_i vss cparasitic c=4f
+XWEA en_amp_i vss cparasitic c=8f
+XWCL clamp_n_i vss cparasitic c=3f
+
+.ends didt_core

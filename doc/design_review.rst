@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below names the case that failed, how badly, what was changed, and the bench, test or run that now covers it. Rows that point at a part not built yet say so, and the part stands in the pending list of the sign-off (``signoff/pending``).
+
+The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated. Each was then run on the circuits as built.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Stage 2 planned with A2 = 1.75 and D2 = 3 needs gm/Id of 18 or more at hot, low supply. That means input pairs of 150 to 490 um and 0.3 to 0.8 pF on the stage nodes, so the chain falls to 215 to 340 MHz.
+     - breaks bandwidth
+     - Gain split 2.4 × 1.55, D1 near 1 and D2 near 1.5, moderate inversion, and every node budgeted from the kit's capacitance per um.
+     - Row bandwidth of the ``ac`` bench at every corner. The crossing run at ss, 1.08 V, 105 C is not run yet (pending).
+   * - DR-2
+     - In power-down the clamp tied both outputs to vss while the follower gates sat at vdd through the stage-2 loads, so each follower conducted about 0.3 mA.
+     - breaks pd_current
+     - PMOS headers in the follower drains. The clamp ties the outputs to vss only while the amplifier is off.
+     - Row pd_current of the ``pd`` bench at ff_hot.
+   * - DR-3
+     - Power-down switches at L of 0.3 um or more leak 20 to 50 nA/um in this kit at ff, 1.32 V, 105 C, which brings the tails alone to about 1.4 uA.
+     - breaks pd_current
+     - One low-leakage device in series on every path: an NMOS switch at L = 0.13 um or a PMOS header at L of 0.3 um or more.
+     - Row pd_current of the ``pd`` bench at ff_hot.
+   * - DR-4
+     - A sequencer clocked at 100 MHz in power-down draws about 1 uA a flip-flop, and d_cosim draws no current, so the ``pd`` bench cannot see it.
+     - breaks pd_current, hidden
+     - Power-down current is stated with the clock stopped. The running-clock figure is a separate datasheet line.
+     - Not covered yet. The sequencer's leakage needs its synthesised netlist on the kit's cell SPICE, which waits for the flow (pending).
+   * - DR-5
+     - A pd pulse shorter than a clock period, or one given with the clock stopped, cleared the outputs but not the slot counter, so ready could rise with the amplifier off.
+     - latent
+     - pd sets both synchroniser flops and holds the counter at zero asynchronously. Its release is synchronous, so every pd restarts the sequence.
+     - ``seq_sim`` cases: a 5 ns pd pulse in the middle of a wake-up, and a pd pulse with the clock stopped.
+   * - DR-6
+     - With vdd_dig = 1.08 V and vdd = 1.32 V an active-high clamp input left a PMOS of the core's input buffer 0.24 V on, about 0.75 uA.
+     - latent
+     - Active-low clamp_n, so every control input of the core is low in power-down.
+     - Not run yet: the ``pd`` bench with vdd_dig 10% below vdd, outside CI (pending).
+   * - DR-7
+     - The noise budget left out the tail sources of each side, whose noise is differential. With them the output came to 0.75 to 0.8 mV against a 0.6 mV budget.
+     - erodes margin of noise
+     - Tails counted in the budget, D1 near 1 with more stage-1 current, tails sized for flicker.
+     - Row noise of the ``noise`` bench at 105 C at every corner.
+   * - DR-8
+     - The gain formula left out the body effect of the pair. Loads sized from the plain formula give 2.63 instead of 3.0 mV/(mA/ns) at tt.
+     - erodes margin of sensitivity
+     - Gain taken as RL/((1+η)·Rdeg/2 + 1/gm) with η near 0.1.
+     - Rows sensitivity and sensitivity_mismatch of the ``sens`` bench.
+   * - DR-9
+     - The input capacitance with Miller on Cgd is about 145 fF at the first sizes, so the coil resonates at 1.7 to 1.8 GHz, not above 2 GHz.
+     - erodes margin of coil_resonance
+     - Input capacitance budgeted from the kit's Cgd with Miller, ceiling 185 fF.
+     - Row coil_resonance of the ``ac`` bench.
+   * - DR-10
+     - With a 1 us supply ramp the reference cannot settle within 300 ns of the ramp's start, because it needs 0.94 V, which the ramp reaches at 870 ns.
+     - breaks bias_startup as benched
+     - The ramp case is timed from vdd at 98% of its final value.
+     - Row bias_startup of the ``bias_start`` bench.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The ``function`` bench wakes a perfectly matched core with no line signal, so outp − outn stays near 0 V through the wake-up whether or not the amplifier has settled. A slow bias node that left the stages at half current 1 us after enable would pass unseen.
+     - hides a wake_settle failure
+     - The wake-up is also run with fixed-seed mismatch in the whole core, and settle_mv is taken as the worst of the seeds at every corner.
+     - Row wake_settle_mismatch of the project's configuration: the ``function`` bench with 10 mismatch samples at each of tt, ss_cold and ff_hot.
