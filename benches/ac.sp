@@ -1,27 +1,13 @@
 di/dt monitor bandwidth and coil resonance
 .include $ROOT/benches/coil.spice
 .include $ROOT/circuit/didt_core.spice
+.include $ROOT/benches/enabled_macro.spice
 
 * SUPPLIES
 VDD vdd 0 {vdd}
-VDIG vdd_dig 0 {vdd_dig}
 
-* CONTROLS, ENABLED
-VON on 0 {vdd_dig}
-XBB en_bias on vdd_dig 0 sg13g2_buf_1
-XBA en_amp on vdd_dig 0 sg13g2_buf_1
-XBC clamp_n on vdd_dig 0 sg13g2_buf_1
-
-* LINE AND COIL
-VLINE line_in 0 1.2
-XCOIL line_in line_out coilp coiln didt_coil
+* LINE CURRENT
 ILOAD line_out 0 DC 0.1 AC 1
-RLOAD line_out 0 1k
-
-* MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n didt_core
-CLP outp 0 300f
-CLN outn 0 300f
 
 .control
 ac dec 100 1meg 10g
