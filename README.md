@@ -46,7 +46,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | 44.3 to 73.8 | met, schematic |
 | current_rebuild (stretch) | at most 5 mA rms | | | | | pending, no model yet |
 
-The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, about 10 ns after clamp_n rises at 690 ns. With mismatch the final output offsets lie between −8 and +10 mV, so the bench does see the wake-up.
+The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, about 10 ns after clamp_n rises, 592 ns after enable. With mismatch the final output offsets lie between −8 and +10 mV, so the bench does see the wake-up.
 
 Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure is that of the core. The sequencer's share waits for its synthesised netlist.
 

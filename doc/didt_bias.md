@@ -80,3 +80,5 @@ bias_start runs two copies in one transient. Copy a gets en through an sg13g2_bu
 
 - The vcm source resistance (2.3 kohm) is set by the replica current. Halving it would take about 150 uA more, beyond the 0.25 mA of the block.
 - I_unit at ff_hot is 1.6 times that at tt, so the stage currents and the total supply current grow in proportion there.
+
+The scratch testbenches behind the figures that no sign-off bench prints (currents, levels, margins, power-down and the crossings) were design runs and are not kept in the project.
