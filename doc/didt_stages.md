@@ -84,4 +84,4 @@ vcm must be the Vgs of a stage-1 input device plus enough for the tail to stay s
 - With didt_bias in place of the stand-in, its lower unit current at ss_cold (14.5 uA) gives A1·A2 = 3.45 and a deviation of 1.17% for both stages at ss_cold. Linearity at ss_cold is set by the smallest load drops, so it follows the reference current there.
 - The stage-2 tails at 1.08 V and 105 C have no margin at full-scale swing (see above).
 
-The testbenches of this note, with their stand-in reference, were design runs and are not kept in the project. The stages are judged in the whole macro by the sign-off benches.
+The figures of this note are from the schematic. Its testbenches, with their stand-in reference, were design runs and are not kept in the project. The stages are judged in the whole macro by the sign-off benches.

@@ -9,3 +9,5 @@ We made two changes:
 - XMSU is now L = 0.13u.
 
 The power-down current fell to 43 nA at ff_hot. XMS2 drops about 80 mV while the reference runs, and the lower drain voltage of XM2 cut I_unit by 5%. XRS was shortened from 11.2u to 10.6u to bring it back to 25 uA at tt.
+
+All figures in this note are from the schematic, in a design testbench of didt_bias alone that is not kept in the project.
