@@ -16,9 +16,4 @@ XMFN drain_n inn outn vss sg13_lv_nmos w=30u l=0.3u ng=6 as=5.7p ad=7.2p ps=32.2
 XMLP outp nbias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; 12 units in 5u fingers like the unit diode, 300 uA at tt
 XMLN outn nbias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; matched to XMLP
 
-* WIRING
-XCDP drain_p vss cparasitic c=5f
-XCDN drain_n vss cparasitic c=5f
-XCEN en_b vss cparasitic c=2f
-
 .ends didt_follower

@@ -34,15 +34,4 @@ XMT2 tail_n nbias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.
 XMS1 src_p en tail_p vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 20 mV at 300 uA
 XMS2 src_n en tail_n vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* WIRING
-XCSP src_p vss cparasitic c=4f
-XCSN src_n vss cparasitic c=4f
-XCTP tail_p vss cparasitic c=2f
-XCTN tail_n vss cparasitic c=2f
-XCOP outp vss cparasitic c=4f
-XCON outn vss cparasitic c=4f
-XCRP rb_p vss cparasitic c=1f
-XCRN rb_n vss cparasitic c=1f
-XCEB en_b vss cparasitic c=2f
-
 .ends didt_stage1

@@ -18,12 +18,4 @@ XMT2 tail_n nbias vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u
 XMS1 src_p en tail_p vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 15 mV at 150 uA, 85 nA off at ff and 105 C
 XMS2 src_n en tail_n vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* WIRING
-XCSP src_p vss cparasitic c=3f
-XCSN src_n vss cparasitic c=3f
-XCTP tail_p vss cparasitic c=2f
-XCTN tail_n vss cparasitic c=2f
-XCOP outp vss cparasitic c=3f
-XCON outn vss cparasitic c=3f
-
 .ends didt_stage2
