@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main test unit pending plots clean
+.PHONY: all rtl main test unit pending plots crossings clean
 
 all: rtl main
 
@@ -31,6 +31,10 @@ unit:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# CROSSINGS, OUTSIDE CI
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 # DATASHEET CURVES
 plots:

@@ -10,11 +10,13 @@ XMPB pg pg vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMPN nbias pg vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * BETA MULTIPLIER
-XM1 ng ng vss vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4.2 uA/um, same density as the stage-1 inputs
-XM2A d2 g2 ns vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; K = 4
-XM2B d2 g2 ns vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM2C d2 g2 ns vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM2D d2 g2 ns vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The drain of XM2 follows vdd - |Vgs| of the PMOS diode. At L = 0.3u its weak-inversion
+* DIBL moved gm·XRS by 13% from 1.08 to 1.32 V, so the pair is drawn at L = 1u.
+XM1 ng ng vss vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; W/L of a stage-1 finger, L = 1u to hold DIBL down
+XM2A d2 g2 ns vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; K = 4
+XM2B d2 g2 ns vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM2C d2 g2 ns vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM2D d2 g2 ns vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XRS ns vss vss rppd w=1u l=10.6u ; 2.8 kohm sets 25 uA at tt
 XRG ng g2 vss rppd w=0.5u l=20u ; carries no DC current, loop-gain probe point
 

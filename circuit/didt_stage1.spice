@@ -17,13 +17,13 @@ XMGP inp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMGN inn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT PAIR
-XM1 outn inp src_p vss sg13_lv_nmos w=72u l=0.3u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u ; 4.2 uA/um as in the reference, gm = 4.5 mS, 21.6 um2 for flicker
+XM1 outn inp src_p vss sg13_lv_nmos w=72u l=0.3u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u ; 4.2 uA/um at the W/L of the reference diode, gm = 4.5 mS, 21.6 um2 for flicker
 XM2 outp inn src_n vss sg13_lv_nmos w=72u l=0.3u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
 
 * DEGENERATION AND LOADS
 XRDEG src_p src_n vss rppd w=2u l=2.22u ; 320 ohm, D1 = 0.73 keeps Rdeg noise and the hot drop down
-XRLP vdd outp vss rppd w=2u l=8.26u ; 1.1 kohm sets A1 = 2.4 with the pair's own output resistance
-XRLN vdd outn vss rppd w=2u l=8.26u
+XRLP vdd outp vss rppd w=2u l=8.6u ; 1.15 kohm sets A1 = 2.45 with the pair's own output resistance
+XRLN vdd outn vss rppd w=2u l=8.6u
 
 * TAILS
 XMT1 tail_p nbias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; 12 units, 60 um2 for flicker
