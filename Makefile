@@ -2,9 +2,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main test unit pending plots crossings clean
+.PHONY: all rtl layout layout-png main test unit pending plots crossings clean
 
-all: rtl main
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+all: rtl layout main
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/didt_seq.vvp
@@ -13,13 +17,21 @@ build/rtl/didt_seq.vvp: rtl/didt_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s didt_seq -o $@ $<
 
+# DRAWN LEAVES
+# The script is quick, so it runs every time and a patched copy is always redrawn.
+layout:
+	$(KLAYOUT) -r layout/didt_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r scripts/layout_png.py
+
 # MAIN JOB
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/didt.toml function --corner tt
 
 # CI
 # The pending list is printed even when a sign-off run fails, and the status of the runs is kept.
-test: rtl unit
+test: rtl layout unit
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -33,11 +45,11 @@ pending:
 	@cat signoff/pending
 
 # CROSSINGS, OUTSIDE CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET CURVES
-plots:
+plots: rtl layout
 	$(PYTHON) scripts/datasheet_plots.py
 
 clean:

@@ -4,7 +4,7 @@ The first cut of didt_bias drew 759 nA with en low at ff, 1.32 V, 105 C, against
 
 The power-down pull-up puts pg at vdd. In that cut, the drains of XM2A to XM2D (24 um at L = 0.3u) and of the start-up device XMSU (L = 0.3u) sat on pg. Both are off NMOS at L = 0.3u, which leak 20 to 50 nA/um in this kit when hot, and the pull-up fed them through XRS and the ng pull-down.
 
-We made two changes:
+Two changes were made:
 - An NMOS switch XMS2 (W = 2u, L = 0.13u, gate en) now sits between pg and the drains of XM2.
 - XMSU is now L = 0.13u.
 
