@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png main test unit pending plots crossings clean
+.PHONY: all rtl layout layout-png main test unit pending plots crossings extraction-table clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -47,6 +47,9 @@ pending:
 # CROSSINGS, OUTSIDE CI
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+extraction-table: rtl layout
+	$(PYTHON) scripts/extraction_table.py
 
 # DATASHEET CURVES
 plots: rtl layout

@@ -21,7 +21,7 @@ Review of the plan
      - Stage 2 planned with A2 = 1.75 and D2 = 3 needs gm/Id of 18 or more at hot, low supply. That means input pairs of 150 to 490 um and 0.3 to 0.8 pF on the stage nodes, so the chain falls to 215 to 340 MHz.
      - breaks bandwidth
      - Gain split 2.4 × 1.55, D1 near 1 and D2 near 1.5, moderate inversion, and every node budgeted from the kit's capacitance per um.
-     - Row bandwidth of the ``ac`` bench at every corner. The crossing run at ss, 1.08 V, 105 C is not run yet (pending).
+     - Row bandwidth of the ``ac`` bench at every corner, ss_hot_low (ss, 1.08 V, 105 C) among them, on the extracted leaves. ``make crossings`` runs it at the other crossings.
    * - DR-2
      - In power-down the clamp tied both outputs to vss while the follower gates sat at vdd through the stage-2 loads, so each follower conducted about 0.3 mA.
      - breaks pd_current
@@ -46,7 +46,7 @@ Review of the plan
      - With vdd_dig = 1.08 V and vdd = 1.32 V an active-high clamp input left a PMOS of the core's input buffer 0.24 V on, about 0.75 uA.
      - latent
      - Active-low clamp_n, so every control input of the core is low in power-down.
-     - Not run yet: the ``pd`` bench with vdd_dig 10% below vdd, outside CI (pending).
+     - ``make crossings``: the ``pd`` bench at ff, 1.32 V, 105 C with vdd_dig at 1.188 V (row pd_current_low_dig, recorded in ``doc/crossings.md``), outside CI.
    * - DR-7
      - The noise budget left out the tail sources of each side, whose noise is differential. With them the output came to 0.75 to 0.8 mV against a 0.6 mV budget.
      - erodes margin of noise
@@ -85,3 +85,59 @@ Later cases
      - hides a wake_settle failure
      - The wake-up is also run with fixed-seed mismatch in the whole core, and settle_mv is taken as the worst of the seeds at every corner.
      - Row wake_settle_mismatch of the project's configuration: the ``function`` bench with 10 mismatch samples at each of tt, ss_cold and ff_hot.
+   * - LR-2
+     - At ss, 1.08 V, 105 C the sensitivity was 2.39 mV/(mA/ns) on the schematic, against 2.25 at least, with mismatch samples down to 2.30. Against ff, 1.32 V, -40 C the spread was 1.42. Half of it came from the supply, because the drain of the beta multiplier's K device follows vdd - |Vgs| of the PMOS diode and its weak-inversion DIBL at L = 0.3u moved gm·XRS by 13% between 1.08 and 1.32 V. The rest came from the input pairs' output conductance at hot and from process.
+     - erodes margin of sensitivity
+     - XM1 and XM2 of the beta multiplier at L = 1u with the W/L of a stage-1 finger, and the stage-1 loads lengthened by 4%. The spread fell to 1.30 and the crossing reads 2.53 on the schematic. The attempts are in the note on the gain at hot, slow, low supply.
+     - Corner ss_hot_low of the sign-off configuration, for every row. Rows sensitivity_mismatch_extremes and nonlinearity_mismatch_extremes (10 samples at ss_cold, ff_hot and ss_hot_low). ``make crossings``.
+   * - LR-3
+     - In the first design runs the stage-2 tails had no headroom at full-scale swing at 1.08 V and 105 C (0 mV at ss, -6 mV at ff).
+     - erodes margin of nonlinearity
+     - None needed. A tail at the edge of triode only shunts Rdeg/2, and the nonlinearity at ss_hot_low is 0.57% of full scale on the schematic against 2%.
+     - Row nonlinearity at ss_hot_low in CI, and ``make crossings`` at ff, 1.08 V, 105 C.
+   * - LF-1
+     - A planted layout slip: one unit of the stage-2 input device XM1 has its drain via on the outp bus, the other side's load.
+     - planted fault
+     - Caught by the drawn checks of the stage-2 configuration.
+     - ``[[fault]]`` of ``signoff/didt_stage2.toml``, fails = "lvs".
+
+Review of the work on the drawn core and the model
+--------------------------------------------------
+
+These cases come from a reading of the specification, the plan and the first build, in which nothing was simulated but single sens runs at two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR-1
+     - Once a leaf is drawn, its extracted layout is what every bench simulates, and LVS does not compare resistor bodies. A planted fault that patches a drawn leaf's schematic then changes nothing that is simulated, and the fault check fails.
+     - breaks the fault check
+     - The circuit fault that must move a figure of the model patches a netlist that stays schematic (didt_core or didt_clamp), with a large effect.
+     - Not covered yet. The model and its fault come in the next part (pending, fault_model).
+   * - WR-2
+     - A pd bench that reads the sequencer's netlist from the flow bench's run finds nothing in a clean clone, because benches share no results. The kit's cell SPICE also ends in VDD and VSS pins that Liberty does not list.
+     - breaks pd_current in CI
+     - make builds the sequencer's gate netlist in SPICE, with its supply pins, from the RTL before the sign-off runs, as it now builds the layout.
+     - Not covered yet. The sequencer's netlist comes in the next part (pending, pd_sequencer). ``make layout`` already runs before the sign-off in ``make test``.
+   * - WR-3
+     - The crossings need each block's shortest bench, but only the reference had one.
+     - blocks the crossings
+     - Block benches ``stage1``, ``stage2``, ``follower`` and ``reference``, each loading its leaf with the rest of the macro.
+     - ``make crossings`` (``doc/crossings.md``), and the one row of each leaf's analog configuration.
+   * - WR-4
+     - A signed model error prints negative when the model reads low, and a negative figure never meets a lone max.
+     - breaks model_agreement
+     - The error is to be printed as a magnitude.
+     - Not covered yet. The model bench comes in the next part (pending, model).
+   * - WR-5
+     - At ss, 1.08 V, 105 C the sens bench gave 2.39 mV/(mA/ns), with mismatch down to 2.30, and ff at 1.32 V, -40 C gave 3.40.
+     - erodes margin of sensitivity
+     - As LR-2.
+     - As LR-2.
+
