@@ -87,16 +87,33 @@ def write(cell):
 # MOS GRID
 # The kit's nmos and pmos put a 0.3 um contact strip between gates, so the
 # finger pitch is L + 0.38 um and strip k is centred 0.15 um + k pitches in.
+def finger_pitch(length):
+    return length + 0.38
+
+
+def strip_x(x, length, k):
+    return x + 0.15 + k * finger_pitch(length)
+
+
+def gate_x(x, length, k):
+    """Left edge of gate k."""
+    return x + 0.34 + k * finger_pitch(length)
+
+
 def strips_of(x, length, fingers):
-    return [x + 0.15 + k * (length + 0.38) for k in range(fingers + 1)]
+    return [strip_x(x, length, k) for k in range(fingers + 1)]
 
 
 def gates_of(x, length, fingers):
-    return [x + 0.34 + length / 2 + k * (length + 0.38) for k in range(fingers)]
+    return [gate_x(x, length, k) + length / 2 for k in range(fingers)]
 
 
 def span_of(length, fingers):
-    return fingers * (length + 0.38) + 0.3
+    return fingers * finger_pitch(length) + 0.3
+
+
+def nmos_fingers(x, length, fingers):
+    return strips_of(x, length, fingers), gates_of(x, length, fingers), span_of(length, fingers)
 
 
 def column(cell, x, y1, y2):
@@ -133,8 +150,6 @@ def strap(cell, x1, y1, x2, y2):
 
 
 def draw_bias():
-    # Only the cell is returned, so the layout is released from Python's
-    # ownership to keep it alive after this call.
     layout, top = new_leaf("didt_bias")
 
     # DEVICE SIZES
@@ -429,15 +444,10 @@ def draw_stage1():
     INV_N_W, INV_N_L = 0.5, 0.13  # XMI1
     INV_P_W, INV_P_L = 1.0, 0.3  # XMI2
 
-    # Only the cell is returned, so Python must not free its layout on the way out.
     layout, top = new_leaf("didt_stage1")
 
     def size(value):
         return f"{value:g}u"
-
-    def strips(x, length, fingers):
-        """Centres of the source and drain strips of a kit MOS drawn at x."""
-        return [x + 0.15 + index * (length + 0.38) for index in range(fingers + 1)]
 
     def m1(x1, y1, x2, y2):
         rect(top, "m1", x1, y1, x2, y2)
@@ -471,7 +481,7 @@ def draw_stage1():
 
     for x, side in zip(tail_x, tail_side):
         nmos(x, y_tail, tail_h, TAIL_L)
-        source, drain = strips(x, TAIL_L, 1)
+        source, drain = strips_of(x, TAIL_L, 1)
         if side == "dummy":
             rect(top, "poly", x + 0.34, y_tail - 0.6, x + 0.34 + TAIL_L, y_tail - 0.18)
             poly_contact(top, x + 0.34 + TAIL_L / 2, y_tail - 0.45)
@@ -483,7 +493,7 @@ def draw_stage1():
 
     first, last = tail_x[1], tail_x[-2]
     for side in "pn":
-        drains = [strips(x, TAIL_L, 1)[1] for x, s in zip(tail_x, tail_side) if s == side]
+        drains = [strips_of(x, TAIL_L, 1)[1] for x, s in zip(tail_x, tail_side) if s == side]
         m2(drains[0] - 0.2, tail_bus[side] - 0.19, drains[-1] + 0.2, tail_bus[side] + 0.19)
     rect(top, "poly", first + 0.34, y_tail + tail_h + 0.18, last + 0.34 + TAIL_L, y_tail + tail_h + 0.7)
     m1(first + 0.19 + TAIL_L / 2, y_gate_tail - 0.15, last + 0.49 + TAIL_L / 2, y_gate_tail + 0.15)
@@ -509,7 +519,7 @@ def draw_stage1():
 
     for x, side in zip(pair_x, pair_side):
         device(top, "nmos", x, y_pair, w=size(2 * finger_h), l=size(PAIR_L), ng=2)
-        left, drain, right = strips(x, PAIR_L, 2)
+        left, drain, right = strips_of(x, PAIR_L, 2)
         via1(top, left, source_bus[side])
         via1(top, right, source_bus[side])
         via1(top, drain, drain_bus[side])
@@ -525,7 +535,7 @@ def draw_stage1():
 
     for x in (x_pair, pair_x[-1] + unit_w + 0.3):
         nmos(x, y_pair, finger_h, PAIR_L)
-        source, drain = strips(x, PAIR_L, 1)
+        source, drain = strips_of(x, PAIR_L, 1)
         rect(top, "poly", x + 0.34, y_pair - 0.6, x + 0.34 + PAIR_L, y_pair - 0.18)
         poly_contact(top, x + 0.34 + PAIR_L / 2, y_pair - 0.45)
         m1(x + 0.07, y_pair - 0.6, drain + 0.08, y_pair + 0.05)
@@ -534,18 +544,18 @@ def draw_stage1():
         device(top, "ptap1", x - 0.01, y_pair + finger_h + 0.45, w="1u", l="1u")
 
     for side in "pn":
-        drains = [strips(x, PAIR_L, 2)[1] for x, s in zip(pair_x, pair_side) if s == side]
+        drains = [strips_of(x, PAIR_L, 2)[1] for x, s in zip(pair_x, pair_side) if s == side]
         m2(drains[0] - 0.2, drain_bus[side] - 0.19, drains[-1] + 0.2, drain_bus[side] + 0.19)
 
     # SWITCHES
     # XMS1 stands over tail unit 4 of side p, so its outer strip meets that unit's drain.
     switch_h = SWITCH_W / SWITCH_NG
-    x_switch_p = strips(tail_x[4], TAIL_L, 1)[1] - 0.15
+    x_switch_p = strips_of(tail_x[4], TAIL_L, 1)[1] - 0.15
     switch_w = 0.3 + SWITCH_NG * (SWITCH_L + 0.38)
     x_switch_n = width - x_switch_p - switch_w
     for x, side in ((x_switch_p, "p"), (x_switch_n, "n")):
         nmos(x, y_pair, SWITCH_W, SWITCH_L, SWITCH_NG)
-        points = strips(x, SWITCH_L, SWITCH_NG)
+        points = strips_of(x, SWITCH_L, SWITCH_NG)
         for point in points[1::2]:
             via1(top, point, source_bus[side])
         for point in points[0::2]:
@@ -555,18 +565,18 @@ def draw_stage1():
         poly_contact(top, points[2], y_pair + switch_h + 0.4)
 
     # Source buses run out over their own switch only, so the other side's bus is never crossed.
-    sources_p = [p for x, s in zip(pair_x, pair_side) if s == "p" for p in strips(x, PAIR_L, 2)[0::2]]
-    sources_n = [p for x, s in zip(pair_x, pair_side) if s == "n" for p in strips(x, PAIR_L, 2)[0::2]]
-    switch_p = strips(x_switch_p, SWITCH_L, SWITCH_NG)
-    switch_n = strips(x_switch_n, SWITCH_L, SWITCH_NG)
+    sources_p = [p for x, s in zip(pair_x, pair_side) if s == "p" for p in strips_of(x, PAIR_L, 2)[0::2]]
+    sources_n = [p for x, s in zip(pair_x, pair_side) if s == "n" for p in strips_of(x, PAIR_L, 2)[0::2]]
+    switch_p = strips_of(x_switch_p, SWITCH_L, SWITCH_NG)
+    switch_n = strips_of(x_switch_n, SWITCH_L, SWITCH_NG)
     m2(switch_p[1] - 0.2, source_bus["p"] - 0.19, sources_p[-1] + 0.2, source_bus["p"] + 0.19)
     m2(sources_n[0] - 0.2, source_bus["n"] - 0.19, switch_n[3] + 0.2, source_bus["n"] + 0.19)
 
     # Tail to switch, each from the outer tail strip of its switch.
     units_n = [k for k, s in enumerate(tail_side) if s == "n"]
-    k_n = min(units_n, key=lambda k: abs(strips(tail_x[k], TAIL_L, 1)[1] - switch_n[0]))
+    k_n = min(units_n, key=lambda k: abs(strips_of(tail_x[k], TAIL_L, 1)[1] - switch_n[0]))
     for k, point in ((4, switch_p[0]), (k_n, switch_n[0])):
-        drain = strips(tail_x[k], TAIL_L, 1)[1]
+        drain = strips_of(tail_x[k], TAIL_L, 1)[1]
         y_jog = y_tail + tail_h + 0.95
         via1(top, drain, y_tail + tail_h - 0.25)
         m2_line(drain, y_tail + tail_h - 0.25, y_jog)
@@ -577,11 +587,11 @@ def draw_stage1():
     # RESISTOR GROUP
     # The loads and the degeneration resistor stand side by side in one orientation with a
     # dummy at each end, because the gain is a ratio of their values.
-    centre = strips(pair_x[pair_units - 1], PAIR_L, 2)[1]
-    x_outn = strips(pair_x[pair_units - 2], PAIR_L, 2)[1]
-    x_outp = strips(pair_x[pair_units], PAIR_L, 2)[1]
-    x_srcp = strips(pair_x[pair_units - 2], PAIR_L, 2)[2]
-    x_srcn = strips(pair_x[pair_units - 1], PAIR_L, 2)[0]
+    centre = strips_of(pair_x[pair_units - 1], PAIR_L, 2)[1]
+    x_outn = strips_of(pair_x[pair_units - 2], PAIR_L, 2)[1]
+    x_outp = strips_of(pair_x[pair_units], PAIR_L, 2)[1]
+    x_srcp = strips_of(pair_x[pair_units - 2], PAIR_L, 2)[2]
+    x_srcn = strips_of(pair_x[pair_units - 1], PAIR_L, 2)[0]
     y_res = y_pair + finger_h + 1.0
     gap = 0.85  # SalBlock spacing
     x_deg = centre - DEG_W / 2
@@ -723,16 +733,7 @@ def draw_stage1():
     return top
 
 
-def nmos_fingers(x, length, fingers):
-    """Centres of the source/drain strips and of the gates of an nmos PCell placed at x."""
-    pitch = length + 0.38
-    strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
-    gates = [x + 0.34 + length / 2 + k * pitch for k in range(fingers)]
-    return strips, gates, fingers * pitch + 0.3
-
-
 def draw_stage2():
-    # The caller gets only the cell, so the layout must outlive this scope.
     layout, top = new_leaf("didt_stage2")
 
     # DEVICE SIZES
@@ -949,33 +950,12 @@ def draw_stage2():
     return top
 
 
-# MOS GRID
-# The kit's nmos and pmos put a 0.3 um contact strip between gates, so the
-# finger pitch is L + 0.38 um and strip k is centred 0.15 um + k pitches in.
-def finger_pitch(length):
-    return length + 0.38
-
-
-def strip_x(x0, length, k):
-    return x0 + 0.15 + k * finger_pitch(length)
-
-
-def gate_x(x0, length, k):
-    return x0 + 0.34 + k * finger_pitch(length)
-
-
-def m1_column(cell, x, y1, y2):
-    rect(cell, "m1", x - 0.08, y1, x + 0.08, y2)
-
-
 def draw_follower():
     FOLLOWER_W, FOLLOWER_L, FOLLOWER_NG = 30, 0.3, 6
     HEADER_W, HEADER_L, HEADER_NG = 20, 0.3, 4
     LOAD_W, LOAD_L, LOAD_UNITS = 5, 1, 12  # per unit, the reference diode's shape
     INVERTER_NW, INVERTER_PW, INVERTER_L = 0.5, 1, 0.13
 
-    # Only the cell is returned, so the layout is released from Python's
-    # ownership to keep it alive after this call.
     layout, cell = new_leaf("didt_follower")
 
     follower_finger = FOLLOWER_W / FOLLOWER_NG
@@ -1010,9 +990,9 @@ def draw_follower():
     # source strip, lifted over the output straps.
     def vss_drop(x):
         k = 2 * round((x - load_strip(1)) / (2 * load_pitch)) + 1
-        m1_column(cell, x, y_jog[0], y_row)
+        column(cell, x, y_jog[0], y_row)
         rect(cell, "m1", min(x, load_strip(k)) - 0.08, y_jog[0], max(x, load_strip(k)) + 0.08, y_jog[1])
-        m1_column(cell, load_strip(k), load_top, y_jog[1])
+        column(cell, load_strip(k), load_top, y_jog[1])
 
     # RAILS
     rect(cell, "m1", 0, 0, width, 1.2)
@@ -1027,11 +1007,11 @@ def draw_follower():
     # sides share one centroid and mirror the reference alike.
     device(cell, "nmos", x_load, y_load, w=f"{LOAD_W * load_fingers}u", l=f"{LOAD_L}u", ng=load_fingers)
     for k in (0, *range(1, load_fingers, 2), load_fingers):
-        m1_column(cell, load_strip(k), 1.2, y_load)
+        column(cell, load_strip(k), 1.2, y_load)
     for k in range(2, load_fingers, 2):
         strap = out_low if "PNNP"[(k // 2 - 1) % 4] == "P" else out_high
         y = sum(strap) / 2
-        m1_column(cell, load_strip(k), load_top, y + 0.145)
+        column(cell, load_strip(k), load_top, y + 0.145)
         via1(cell, load_strip(k), y)
 
     # nbias strap
@@ -1070,13 +1050,13 @@ def draw_follower():
              gate_x(x, FOLLOWER_L, FOLLOWER_NG - 1) + FOLLOWER_L, row_top + 0.7)
         for k in range(1, FOLLOWER_NG, 2):
             y = sum(strap) / 2
-            m1_column(cell, strip_x(x, FOLLOWER_L, k), y - 0.145, y_row)
+            column(cell, strip_x(x, FOLLOWER_L, k), y - 0.145, y_row)
             via1(cell, strip_x(x, FOLLOWER_L, k), y)
             poly_contact(cell, strip_x(x, FOLLOWER_L, k), y_gate)
             via1(cell, strip_x(x, FOLLOWER_L, k), y_gate)
         for k in range(0, FOLLOWER_NG + 1, 2):
             y = sum(drain) / 2
-            m1_column(cell, strip_x(x, FOLLOWER_L, k), row_top, y + 0.145)
+            column(cell, strip_x(x, FOLLOWER_L, k), row_top, y + 0.145)
             via1(cell, strip_x(x, FOLLOWER_L, k), y)
         rect(cell, "m2", strip_x(x, FOLLOWER_L, 1) - 0.145, y_gate - 0.15,
              strip_x(x, FOLLOWER_L, FOLLOWER_NG - 1) + 0.145, y_gate + 0.15)
@@ -1101,10 +1081,10 @@ def draw_follower():
     for x, drain in ((x_hp, drain_p), (x_hn, drain_n)):
         device(cell, "pmos", x, y_row, w=f"{HEADER_W}u", l=f"{HEADER_L}u", ng=HEADER_NG)
         for k in range(0, HEADER_NG + 1, 2):
-            m1_column(cell, strip_x(x, HEADER_L, k), row_top, vdd_rail[0])
+            column(cell, strip_x(x, HEADER_L, k), row_top, vdd_rail[0])
         for k in range(1, HEADER_NG, 2):
             y = sum(drain) / 2
-            m1_column(cell, strip_x(x, HEADER_L, k), row_top, y + 0.145)
+            column(cell, strip_x(x, HEADER_L, k), row_top, y + 0.145)
             via1(cell, strip_x(x, HEADER_L, k), y)
         poly_contact(cell, strip_x(x, HEADER_L, HEADER_NG // 2), y_row - 0.4)
     rect(cell, "poly", gate_x(x_hp, HEADER_L, 0), y_row - 0.7,
@@ -1130,8 +1110,8 @@ def draw_follower():
     rect(cell, "poly", gate, y_en - 0.1, x_inv + 1.35, y_en + 0.1)
     poly_contact(cell, x_inv + 1.2, y_en)
     port(cell, "m1", "en", x_inv + 1.2, y_en)
-    m1_column(cell, strip_x(x_inv, INVERTER_L, 0), y_row - 0.55, y_p + INVERTER_PW)
-    m1_column(cell, strip_x(x_inv, INVERTER_L, 1), y_p + INVERTER_PW, vdd_rail[0])
+    column(cell, strip_x(x_inv, INVERTER_L, 0), y_row - 0.55, y_p + INVERTER_PW)
+    column(cell, strip_x(x_inv, INVERTER_L, 1), y_p + INVERTER_PW, vdd_rail[0])
     vss_drop(strip_x(x_inv, INVERTER_L, 1))
 
     # en_b bar
