@@ -57,8 +57,22 @@ def read_rows(folder):
         if len(cells) != 8:
             raise RunError(f"unreadable table row {line!r}")
         rows.append({"row": value["row"], "where": value["where"], "value": value["value"],
-                     "unit": value["unit"], "limit": cells[1], "status": cells[7]})
+                     "unit": value["unit"], "netlist": value["netlist"], "limit": cells[1],
+                     "status": cells[7]})
     return rows
+
+
+def schematic_blocks(output):
+    """The blocks that signoff sim names on its last line as simulated from their schematics."""
+    summary = [line for line in output.splitlines() if line.startswith("Not a sign-off. ")]
+    if len(summary) != 1:
+        raise RunError("no closing line in the output of signoff sim")
+    text = summary[0][len("Not a sign-off. "):]
+    if text.startswith("Configured netlists;"):
+        return "none"
+    if not text.startswith("Schematic of "):
+        raise RunError(f"unreadable closing line {summary[0]!r}")
+    return text[len("Schematic of "):].split(";", 1)[0]
 
 
 def run_bench(bench):
@@ -72,13 +86,19 @@ def run_bench(bench):
             continue
         try:
             rows = read_rows(folder)
+            blocks = schematic_blocks(done.stdout)
         except (OSError, RunError) as error:
             results.append((bench, corner, None, str(error)))
             continue
         if not rows:
             results.append((bench, corner, None, "no row was judged"))
             continue
-        results.append((bench, corner, rows, ""))
+        unique = []
+        for row in rows:
+            row["blocks"] = blocks
+            if row not in unique:
+                unique.append(row)
+        results.append((bench, corner, unique, ""))
     return results
 
 
@@ -90,28 +110,30 @@ def write_report(results, started):
         f"--samples 0` runs, started {started}. Do not edit by hand.",
         "",
         "Every figure is held to the same limit as its row in the sign-off configuration, and the status is the "
-        "one that signoff printed, which also says whether the drawn leaves were simulated from their schematics "
-        "or their extracted layouts. Only ss_hot_low is also a corner of the sign-off configuration, so the others "
-        "are not run in CI.",
+        "one that signoff printed. signoff calls a run schematic while any block in it is, so the last column "
+        "names the blocks that were simulated from their schematics. The drawn leaves (didt_bias, didt_stage1, "
+        "didt_stage2, didt_follower) are simulated from their extracted layouts wherever they are not named there. "
+        "Only ss_hot_low is also a corner of the sign-off configuration, so the others are not run in CI.",
         "",
         "| Corner | Process, supply, temperature |",
         "|---|---|",
     ]
     lines += [f"| {name} | {text} |" for name, text in CORNERS.items()]
-    lines += ["", "| Bench | Row | Corner | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|---|"]
+    lines += ["", "| Bench | Row | Corner | Value | Unit | Limit | Status | Blocks from schematics |",
+              "|---|---|---|---|---|---|---|---|"]
     failures = 0
     entries = 0
     for bench, corner, rows, error in results:
         entries += len(rows or [None])
         if rows is None:
             failures += 1
-            lines.append(f"| {bench} | | {corner} | | | | not run: {error} |")
+            lines.append(f"| {bench} | | {corner} | | | | not run: {error} | |")
             continue
         for row in rows:
             if not row["status"].startswith("met"):
                 failures += 1
             lines.append(f"| {bench} | {row['row']} | {row['where']} | {float(row['value']):.4g} | {row['unit']} "
-                         f"| {row['limit']} | {row['status']} |")
+                         f"| {row['limit']} | {row['status']} | {row['blocks']} |")
     lines += ["", f"{failures} of {entries} entries missed or did not run.", ""]
     OUT.write_text("\n".join(lines))
     return failures

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from crossings import ROOT, RunError, read_rows
+from crossings import ROOT, RunError, read_rows, schematic_blocks
 
 CONFIG = "signoff/didt.toml"
 OUT = ROOT / "doc" / "extraction.md"
@@ -25,11 +25,7 @@ def simulate(bench, corner, schematic):
     found = {row["row"]: row for row in rows if row["row"] in ROWS[bench]}
     if set(found) != set(ROWS[bench]):
         raise RunError(f"{bench} at {corner} gave rows {sorted(found)}, expected {sorted(ROWS[bench])}")
-    # signoff names the blocks that it simulated from their schematics on its last line.
-    summary = [line for line in done.stdout.splitlines() if line.startswith("Not a sign-off. Schematic of ")]
-    if len(summary) != 1:
-        raise RunError(f"{bench} at {corner}: no list of schematic blocks in the output")
-    listed = summary[0].split("Schematic of ", 1)[1].split(";", 1)[0]
+    listed = schematic_blocks(done.stdout)
     if any((leaf in listed) != schematic for leaf in LEAVES):
         raise RunError(f"{bench} at {corner}: schematic blocks were {listed!r}")
     return found, " ".join(command[1:])

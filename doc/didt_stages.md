@@ -21,7 +21,7 @@ Both gain stages are resistor-loaded NMOS pairs with one tail source per side an
 | tail per side | 60u/1u, 12 units | 30u/1u, 6 units |
 | power-down switch per side | 20u/0.13u between pair source and tail | 20u/0.13u between pair source and tail |
 | Rdeg | 320 ohm (rppd 2u x 2.22u) | 1.4 kohm (rppd 1u x 5.16u) |
-| RL | 1.1 kohm (rppd 2u x 8.26u) | 2.1 kohm (rppd 1u x 7.98u) |
+| RL | 1.15 kohm (rppd 2u x 8.6u) | 2.1 kohm (rppd 1u x 7.98u) |
 | Rb | 24 kohm (rppd 0.5u x 46u) to vcm through a transmission gate | |
 
 At tt the pairs give gm = 4.5 mS and 2.2 mS with η = gmb/gm = 0.10, so D1 = gm·Rdeg/2 = 0.73 and D2 = 1.53. The plain formula A = RL/((1+η)·Rdeg/2 + 1/gm) overestimates the gains by 16% and 12%, because the output resistance of the L = 0.3u pair shunts RL. With degeneration it is 7.6 kohm in stage 1 and 20 kohm in stage 2, and with it the formula comes within 2% of the simulated gains. The loads were set from simulation.
@@ -34,7 +34,7 @@ With en low and nbias at vss, every path from vdd has an off NMOS of L = 0.13u i
 
 ## Results
 
-The figures below come from testbenches of the two stages together, with stage 2 loaded by two followers (30u/0.3u, 12-unit source and 310 fF each) and the core's wiring estimates on every net between blocks. A stand-in reference (a K = 4 beta multiplier with an ideal mirror, rppd resistor, and a vcm replica on a fixed 0.31 V tail drop) drives nbias and vcm. Its unit current is 25.1, 16.8 and 36.9 uA at tt, ss_cold and ff_hot. Gains and linearity come from DC sweeps, and power-down current from a transient.
+The figures below come from testbenches of the two stages together, with stage 2 loaded by two followers (30u/0.3u, 12-unit source and 310 fF each) and the core's wiring estimates on every net between blocks. A stand-in reference (a K = 4 beta multiplier with an ideal mirror, rppd resistor, and a vcm replica on a fixed 0.31 V tail drop) drives nbias and vcm. Its unit current is 25.1, 16.8 and 36.9 uA at tt, ss_cold and ff_hot. Gains and linearity come from DC sweeps, and power-down current from a transient. These runs are of the first cut, with the stage-1 loads at 8.26u. The loads are now 8.6u, which gives A1 = 2.46 at tt in the block bench stage1 on the schematic, and the drawn stages are reported in the README and in `doc/crossings.md`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
