@@ -3,7 +3,7 @@ Design review
 
 The plan of the macro was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below names the case that failed, how badly, what was changed, and the bench, test or run that now covers it. Rows that point at a part not built yet say so, and the part stands in the pending list of the sign-off (``signoff/pending``).
 
-The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated. Each was then run on the circuits as built.
+The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated, and cases met later on the circuits, at the crossings of the operating range and in the layout. The third table holds the findings of a reading of the plan and the first build against the work on the drawn core and the model.
 
 Review of the plan
 ------------------
@@ -84,11 +84,11 @@ Later cases
      - The ``function`` bench wakes a perfectly matched core with no line signal, so outp − outn stays near 0 V through the wake-up whether or not the amplifier has settled. A slow bias node that left the stages at half current 1 us after enable would pass unseen.
      - hides a wake_settle failure
      - The wake-up is also run with fixed-seed mismatch in the whole core, and settle_mv is taken as the worst of the seeds at every corner.
-     - Row wake_settle_mismatch of the project's configuration: the ``function`` bench with 10 mismatch samples at each of tt, ss_cold and ff_hot.
+     - Row wake_settle_mismatch of the project's configuration: the ``function`` bench with 10 mismatch samples at each of tt, ss_cold, ff_hot and ss_hot_low.
    * - LR-2
-     - At ss, 1.08 V, 105 C the sensitivity was 2.39 mV/(mA/ns) on the schematic, against 2.25 at least, with mismatch samples down to 2.30. Against ff, 1.32 V, -40 C the spread was 1.42. Half of it came from the supply, because the drain of the beta multiplier's K device follows vdd - |Vgs| of the PMOS diode and its weak-inversion DIBL at L = 0.3u moved gm·XRS by 13% between 1.08 and 1.32 V. The rest came from the input pairs' output conductance at hot and from process.
+     - At ss, 1.08 V, 105 C the sensitivity was 2.39 mV/(mA/ns) on the schematic, against 2.25 at least, with mismatch samples down to 2.30. Against ff, 1.32 V, -40 C the spread was 1.42. Half of it came from the supply, because the drain of the beta multiplier's K device follows vdd minus the Vgs of the PMOS diode and its weak-inversion DIBL at L = 0.3u moved gm·XRS by 13% between 1.08 and 1.32 V. The rest came from the input pairs' output conductance at hot and from process.
      - erodes margin of sensitivity
-     - XM1 and XM2 of the beta multiplier at L = 1u with the W/L of a stage-1 finger, and the stage-1 loads lengthened by 4%. The spread fell to 1.30 and the crossing reads 2.53 on the schematic. The attempts are in the note on the gain at hot, slow, low supply.
+     - XM1 and XM2 of the beta multiplier at L = 1u with the W/L of a stage-1 finger, and the stage-1 loads lengthened by 4%. The spread fell to 1.30. The crossing reads 2.53 on the schematic and 2.51 with the drawn leaves extracted, with mismatch samples from 2.44. The attempts are in the note on the gain at hot, slow, low supply.
      - Corner ss_hot_low of the sign-off configuration, for every row. Rows sensitivity_mismatch_extremes and nonlinearity_mismatch_extremes (10 samples at ss_cold, ff_hot and ss_hot_low). ``make crossings``.
    * - LR-3
      - In the first design runs the stage-2 tails had no headroom at full-scale swing at 1.08 V and 105 C (0 mV at ss, -6 mV at ff).

@@ -2,7 +2,7 @@
 
 This is a hard analog macro that measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The monitored supply line runs straight over a spiral pickup coil. The coil's voltage M·di/dt is amplified differentially to 3 mV per mA/ns with a bandwidth above 300 MHz, so the row-start current surge behind row-wise banding is captured with its phase intact. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
-The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process and temperature.
+The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. The reference, both gain stages and the followers are drawn from the kit's PCells and simulated from their extracted layouts.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -11,7 +11,7 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
     |                |
     Rb              Rb              to vcm, open in power-down
     |                |
-  [didt_stage1 x2.4] -> [didt_stage2 x1.55] -> [didt_follower x0.85] -> outp, outn (300 fF each)
+  [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
         ^                   ^                      ^                         |
         +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+ [didt_clamp]
   clk, rst_n, pd -> didt_seq -> en_bias, en_amp, clamp_n, ready
@@ -19,55 +19,89 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, simulated by `signoff run signoff/didt.toml` (the run that `make test` makes) on 2026-12-22. No block is drawn yet, so no figure comes from an extracted layout or from the model. Mismatch rows take 10 fixed-seed samples, at tt unless the row names more corners. Rows marked pending stand in `signoff/pending`.
+The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". No figure comes from the model yet. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Rows marked pending stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | State |
-|---|---|---|---|---|---|---|
-| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.90 | | | | met, schematic |
-| function | 2.25 to 3.75 mV/(mA/ns) | 2.90 | 2.69 | 2.87 | | met, schematic |
-| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | | met, schematic |
-| wake_settle_mismatch (project row) | at most 5 mV | | | | 0.00 at every corner | met, schematic |
-| ready after enable | at most 1000 ns | 692 | 692 | 692 | | met, schematic |
-| sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.90 | 2.69 | 2.87 | | met, schematic |
-| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | 2.78 to 3.06 | met, schematic |
-| bandwidth | at least 300 MHz | 962 | 795 | 1138 | | met, schematic |
-| coil_resonance | at least 1.5 GHz | 2.55 | 2.75 | 2.37 | | met, schematic |
-| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.35 | 0.93 | 0.38 | | met, schematic |
-| nonlinearity_mismatch | at most 2% of full scale | | | | 0.34 to 0.46 | met, schematic |
-| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.35 | 0.36 | | met, schematic |
-| active_power at 1.2 V, 27 C | at most 4 mW | 2.04 | 1.66 | 2.49 | | met, schematic |
-| pd_current, clock stopped | at most 2 uA | | | 0.45 | | met, schematic, core alone |
-| bias_stability, loop-gain margin | at least 2 dB | 6.8 | 6.0 | 7.1 | | met, schematic |
-| bias_startup | at most 300 ns | 85 | 145 | 68 | | met, schematic |
-| seq_bench, failures | 0 | 0 | | | | met, Icarus |
-| seq_reset, unknown outputs | 0 | 0 | | | | met, Icarus |
-| model_agreement, model_sensitivity | at most 5%, 2.25 to 3.75 | | | | | pending, no model yet |
-| seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 | | | | | pending, no flow yet |
-| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | 44.3 to 73.8 | met, schematic |
-| current_rebuild (stretch) | at most 5 mA rms | | | | | pending, no model yet |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
+|---|---|---|---|---|---|---|---|
+| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | | met, extracted |
+| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met, extracted |
+| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | | met, extracted |
+| wake_settle_mismatch (project row) | at most 5 mV | | | | | 0.00 at every corner | met, extracted |
+| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | | met, extracted |
+| sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met, extracted |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.83 to 2.99 at tt | met, extracted |
+| sensitivity_mismatch_extremes (project row) | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.63 to 2.88 at ss_cold, 2.84 to 2.94 at ff_hot, 2.44 to 2.55 at ss_hot_low | met, extracted |
+| bandwidth | at least 300 MHz | 833 | 697 | 982 | 701 | | met, extracted |
+| coil_resonance | at least 1.5 GHz | 2.41 | 2.54 | 2.27 | 2.48 | | met, extracted |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 0.99 | 0.35 | 0.52 | | met, extracted |
+| nonlinearity_mismatch | at most 2% of full scale | | | | | 0.37 to 0.52 at tt | met, extracted |
+| nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 0.96 to 1.45 at ss_cold, 0.37 to 0.49 at ff_hot, 0.53 to 0.81 at ss_hot_low | met, extracted |
+| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | | met, extracted |
+| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met, extracted |
+| pd_current, clock stopped | at most 2 uA | | | 0.45 | | | met, extracted, core alone |
+| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met, extracted |
+| bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | | met, extracted |
+| seq_bench, failures | 0 | 0 | | | | | met, Icarus |
+| seq_reset, unknown outputs | 0 | 0 | | | | | met, Icarus |
+| model_agreement, model_sensitivity | at most 5%, 2.25 to 3.75 | | | | | | pending, no model yet |
+| seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 | | | | | | pending, no flow yet |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.2 to 61.5 at tt | met, extracted |
+| current_rebuild (stretch) | at most 5 mA rms | | | | | | pending, no model yet |
 
-The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, about 10 ns after clamp_n rises, 592 ns after enable. With mismatch the final output offsets lie between −8 and +10 mV, so the bench does see the wake-up.
+The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, about 10 ns after clamp_n rises, 592 ns after enable. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
 Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure is that of the core. The sequencer's share waits for its synthesised netlist.
 
-The curves of the datasheet are in `doc/datasheet.md`.
+Each drawn leaf also has a configuration of kind analog of its own (`signoff/didt_bias.toml`, `didt_stage1.toml`, `didt_stage2.toml`, `didt_follower.toml`), in which `signoff run` found zero DRC errors and an LVS match in the same CI run, and one row on that block alone from its block bench, which loads the leaf with the rest of the macro (the other leaves as schematics):
+
+| Leaf | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
+|---|---|---|---|---|---|
+| didt_bias | 2068 | 169 | reference_unit, current of one tail unit | 10 to 50 uA | 15.5 to 40.4 uA |
+| didt_stage1 | 1624 | 184 | stage1_gain, loaded by stage 2 | 2.0 to 2.9 | 2.37 to 2.46 |
+| didt_stage2 | 710 | 75 | stage2_gain, loaded by the followers | 1.3 to 1.8 | 1.50 to 1.54 |
+| didt_follower | 733 | 65 | follower_gain into 300 fF | 0.78 to 0.95 | 0.84 to 0.85 |
+
+Other records, each made by its own make target outside CI and naming its runs:
+- `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`). No entry missed.
+- `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, schematic against extracted (`make extraction-table`). Extraction cost about 14% of bandwidth and 4 to 6% of coil resonance, and moved the other figures by 1% or less but nonlinearity at ss_hot_low.
+- `doc/img/didt_core_layout.png`: the four drawn leaves (`make layout-png`).
+
+The curves of the datasheet are in `doc/datasheet.md`. They come from the schematic of the first cut and have not been remade on the extracted leaves.
+
+## Layout
+
+![The four drawn leaves](doc/img/didt_core_layout.png)
+
+`layout/didt_core.py` places the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1) in rows and wires them with straight Metal1 and Metal2. Every port is labelled on metal in the leaf's top cell. The matching that each block needs is drawn as follows:
+- The input pairs of both stages are interleaved two-finger units in one row, with a dummy at each end (stage 1 ABBA, stage 2 ABAB so that both outputs see the same drain area).
+- Every tail and follower load is a row of units of the unit diode's shape (5u/1u, one finger), interleaved between the sides, with dummies at the ends.
+- The loads and the degeneration resistor of each stage stand side by side in one orientation between two dummy resistors.
+- The beta multiplier is one row D XM2 XM2 XM1 XM2 XM2 D, so the 1:4 devices share a centroid, and the PMOS mirror units are one row in one NWell with XMPA and XMPB in the middle.
+- The follower pair sits side by side in one orientation with dummies, and the two PMOS headers share an NWell.
+
+didt_clamp stays a schematic, as do the kit's control buffers and the wires between the blocks in didt_core, whose loads remain estimates (cparasitic). A planted layout slip, a stage-2 input unit wired to the other side's load (`tests/faults/layout_stage2_finger_on_outp.patch`), is caught by the LVS of `signoff/didt_stage2.toml`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for ngspice's d_cosim, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
+| `make` | compiles the sequencer for ngspice's d_cosim, draws the four leaves into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
 | `make test` | what CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws didt_bias, didt_stage1, didt_stage2 and didt_follower from the kit's PCells (`layout/didt_core.py`) |
+| `make crossings` | runs the block benches and the main benches at the crossings of the operating range and writes `doc/crossings.md` (outside CI, about 4 minutes) |
+| `make extraction-table` | writes `doc/extraction.md`, schematic against extracted (outside CI, about 4 minutes) |
+| `make layout-png` | remakes `doc/img/didt_core_layout.png` with KLayout's renderer |
 | `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs |
 
-One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`.
+One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one leaf's drawn checks with `signoff run signoff/didt_stage1.toml --only drc,lvs,pex`. `make test` takes about 17 minutes on 8 cores.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
-- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its models compiled for ngspice.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
+- KLayout 0.30 to draw the leaves, and Magic and Netgen, which signoff runs for extraction and LVS.
 - Python 3 with pytest, and matplotlib for `make plots` only.
 
 `.ci/run` installs pytest, make and patch where they are missing, checks that the other tools are present, and runs `make test`.
@@ -77,9 +111,11 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and `didt_core.spice`, which holds the hierarchy and the control buffers |
+| `layout/` | `didt_core.py`, the KLayout script that draws the four leaves |
 | `rtl/` | the sequencer `didt_seq` in SystemVerilog |
-| `benches/` | the ngspice decks, the coil model, the sequencer's Icarus testbench, and the linearity fit |
-| `scripts/` | the sequencer's command bench and the datasheet plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | the ngspice decks (the block benches stage1, stage2, follower and reference among them), the coil model, the sequencer's Icarus testbench, and the linearity fit |
+| `scripts/` | the sequencer's command bench, the datasheet plots, the layout picture and the generators of `doc/crossings.md` and `doc/extraction.md` |
+| `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn leaf, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which includes the sign-off configuration and is not run in CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, block notes, the design review and the notes on design failures |

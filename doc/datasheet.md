@@ -1,6 +1,6 @@
 # di/dt monitor datasheet
 
-The macro amplifies the voltage that a supply line induces in a pickup coil beneath it. The coil gives M·di/dt with M = 0.92 nH, and the amplifier adds a gain of about 3.1, so the differential output reads 2.90 mV per mA/ns at tt (sens bench). The figures over corners are in the results table of the README. Every figure here comes from the schematic, in the same run (`signoff run signoff/didt.toml`, as made by `make test`), with the bench named beside it.
+The macro amplifies the voltage that a supply line induces in a pickup coil beneath it. The coil gives M·di/dt with M = 0.92 nH, and the amplifier adds a gain of about 3.1, so the differential output reads 2.90 mV per mA/ns at tt (sens bench). The figures over corners are in the results table of the README. Every figure here comes from the schematic of the first cut, in the same run (`signoff run signoff/didt.toml`, as made by `make test` then), with the bench named beside it. Since then the leaves have been drawn and the beta multiplier moved to L = 1u, and the README holds the figures of the extracted leaves.
 
 ## Ports of didt_core
 
