@@ -25,19 +25,10 @@ CORNERS = {
 
 # Block benches first, then the whole macro. The power-down bench runs only
 # where the digital supply sits below the analog one.
-BENCHES = {
-    "reference": list(CORNERS)[:7],
-    "bias_loop": list(CORNERS)[:7],
-    "stage1": list(CORNERS)[:7],
-    "stage2": list(CORNERS)[:7],
-    "follower": list(CORNERS)[:7],
-    "sens": list(CORNERS)[:7],
-    "ac": list(CORNERS)[:7],
-    "linearity": list(CORNERS)[:7],
-    "noise": list(CORNERS)[:7],
-    "bias_start": list(CORNERS)[:7],
-    "pd": ["ff_hot_low_dig"],
-}
+CROSSINGS = [name for name in CORNERS if name != "ff_hot_low_dig"]
+BENCHES = {bench: CROSSINGS for bench in ("reference", "bias_loop", "stage1", "stage2", "follower", "sens", "ac",
+                                          "linearity", "noise", "bias_start")}
+BENCHES["pd"] = ["ff_hot_low_dig"]
 
 
 class RunError(Exception):
