@@ -88,12 +88,12 @@ Later cases
    * - LR-2
      - At ss, 1.08 V, 105 C the sensitivity was 2.39 mV/(mA/ns) on the schematic, against 2.25 at least, with mismatch samples down to 2.30. Against ff, 1.32 V, -40 C the spread was 1.42. Half of it came from the supply, because the drain of the beta multiplier's K device follows vdd minus the Vgs of the PMOS diode and its weak-inversion DIBL at L = 0.3u moved gm·XRS by 13% between 1.08 and 1.32 V. The rest came from the input pairs' output conductance at hot and from process.
      - erodes margin of sensitivity
-     - XM1 and XM2 of the beta multiplier at L = 1u with the W/L of a stage-1 finger, and the stage-1 loads lengthened by 4%. The spread fell to 1.30. The crossing reads 2.53 on the schematic and 2.51 with the drawn leaves extracted, with mismatch samples from 2.44. The attempts are in the note on the gain at hot, slow, low supply.
+     - XM1 and XM2 of the beta multiplier at L = 1u with the W/L of a stage-1 finger, and the stage-1 loads lengthened by 4%. The spread fell to 1.30. The crossing reads 2.53 on the schematic (scratch ``signoff sim`` runs) and 2.51 with the drawn leaves extracted, with mismatch samples from 2.44 (CI run of ``signoff run signoff/didt.toml``). The attempts are in the note on the gain at hot, slow, low supply.
      - Corner ss_hot_low of the sign-off configuration, for every row. Rows sensitivity_mismatch_extremes and nonlinearity_mismatch_extremes (10 samples at ss_cold, ff_hot and ss_hot_low). ``make crossings``.
    * - LR-3
      - In the first design runs the stage-2 tails had no headroom at full-scale swing at 1.08 V and 105 C (0 mV at ss, -6 mV at ff).
      - erodes margin of nonlinearity
-     - None needed. A tail at the edge of triode only shunts Rdeg/2, and the nonlinearity at ss_hot_low is 0.57% of full scale on the schematic against 2%.
+     - None needed. A tail at the edge of triode only shunts Rdeg/2, and the nonlinearity at ss_hot_low is 0.52% of full scale with the leaves extracted (CI run of ``signoff run signoff/didt.toml``) against 2%.
      - Row nonlinearity at ss_hot_low in CI, and ``make crossings`` at ff, 1.08 V, 105 C.
    * - LF-1
      - A planted layout slip: one unit of the stage-2 input device XM1 has its drain via on the outp bus, the other side's load.

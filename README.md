@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/didt.toml`, the run that `make 
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.2 to 61.5 at tt | met, extracted |
 | current_rebuild (stretch) | at most 5 mA rms | | | | | | pending, no model yet |
 
-The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, about 10 ns after clamp_n rises, 592 ns after enable. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
+The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the extracted leaves. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
 Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure is that of the core. The sequencer's share waits for its synthesised netlist.
 
@@ -98,7 +98,7 @@ One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corne
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the last line of `signoff run signoff/didt.toml` is SIGNOFF OPEN, so the macro is not signed off yet. The four configurations of the drawn leaves each end in SIGNOFF PASS, and `make test` runs didt_stage2 last, so the last signoff line that CI prints is SIGNOFF PASS didt_stage2 while the macro's own verdict above it is SIGNOFF OPEN.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
 - KLayout 0.30 to draw the leaves, and Magic and Netgen, which signoff runs for extraction and LVS.

@@ -14,7 +14,7 @@ didt_bias is a beta multiplier whose degeneration resistor is rppd. Its current 
 ## Reference loop
 
 - XM1 (W = 20u, L = 1u) has the W/L of a stage-1 input finger, so gm·R of every stage follows XRS.
-- XM2A to XM2D are four copies of XM1 (K = 4) on XRS (2.8 kohm). gm1·XRS is 1.10 at ss_cold, 1.17 at tt and ff_hot, and 1.05 to 1.28 at the crossings of the operating range.
+- XM2A to XM2D are four copies of XM1 (K = 4) on XRS (2.8 kohm). gm1·XRS is 1.10 at ss_cold, 1.17 at tt and ff_hot, and 1.05 to 1.28 at the crossings of the operating range, read from the operating point of the schematic in scratch `signoff sim` decks that are not kept.
 - The pair was first drawn at L = 0.3u, the length of the input devices. The drain of XM2 follows vdd − |Vgs| of the PMOS diode, and at L = 0.3u its weak-inversion DIBL moved gm1·XRS by 13% between 1.08 and 1.32 V. At L = 1u the sensitivity spread over the crossings fell from 1.42 to 1.30 (see the note on the gain at hot, slow, low supply).
 - The PMOS mirror runs at 2.5 uA/um and L = 1u, which keeps its |Vgs| low enough for 1.08 V at -40 C.
 - XRG (20 kohm) joins ng to the gates of XM2. It carries no DC current and is the point where the loop is opened for measurement.

@@ -34,7 +34,7 @@ With en low and nbias at vss, every path from vdd has an off NMOS of L = 0.13u i
 
 ## Results
 
-The figures below come from testbenches of the two stages together, with stage 2 loaded by two followers (30u/0.3u, 12-unit source and 310 fF each) and the core's wiring estimates on every net between blocks. A stand-in reference (a K = 4 beta multiplier with an ideal mirror, rppd resistor, and a vcm replica on a fixed 0.31 V tail drop) drives nbias and vcm. Its unit current is 25.1, 16.8 and 36.9 uA at tt, ss_cold and ff_hot. Gains and linearity come from DC sweeps, and power-down current from a transient. These runs are of the first cut, with the stage-1 loads at 8.26u. The loads are now 8.6u, which gives A1 = 2.46 at tt in the block bench stage1 on the schematic, and the drawn stages are reported in the README and in `doc/crossings.md`.
+The figures below come from testbenches of the two stages together, with stage 2 loaded by two followers (30u/0.3u, 12-unit source and 310 fF each) and the core's wiring estimates on every net between blocks. A stand-in reference (a K = 4 beta multiplier with an ideal mirror, rppd resistor, and a vcm replica on a fixed 0.31 V tail drop) drives nbias and vcm. Its unit current is 25.1, 16.8 and 36.9 uA at tt, ss_cold and ff_hot. Gains and linearity come from DC sweeps, and power-down current from a transient. These runs are of the first cut, with the stage-1 loads at 8.26u. The loads are now 8.6u, which gives A1 = 2.46 at tt on the schematic (`signoff sim crossings/didt.toml stage1 --corner tt --schematic`) and 2.46 with the leaves extracted (`signoff run signoff/didt_stage1.toml` in CI), and the drawn stages are reported in the README and in `doc/crossings.md`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

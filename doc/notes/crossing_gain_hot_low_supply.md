@@ -30,6 +30,6 @@ The stage gains were read in AC at 10 MHz (a scratch chain deck, later kept as t
 
 The beta multiplier is now drawn with XM1 and XM2A to XM2D at W = 20u, L = 1u, the W/L of a stage-1 finger, and the stage-1 loads went from 8.26u to 8.6u to centre the gain. On the schematic the sensitivity then spans 2.53 (ss_hot_low) to 3.30 (ff, 1.32 V, -40 C), with about 12% of margin at each end. The temperature part stays, because longer input pairs gained only a point of shunt factor and cost input capacitance.
 
-The stage-2 tails had no headroom at full-scale swing at 1.08 V and 105 C in the first design runs. The nonlinearity at ss_hot_low is 0.57% of full scale on the schematic (`make crossings`), against 2%. ss_hot_low is now a corner of the sign-off configuration, so every row holds there in CI.
+The stage-2 tails had no headroom at full-scale swing at 1.08 V and 105 C in the first design runs. The nonlinearity at ss_hot_low was 0.57% of full scale on the schematic in the first `make crossings` run, before the leaves were drawn, and is 0.52% with the leaves extracted in the CI run of `signoff run signoff/didt.toml` (row nonlinearity), against 2%. ss_hot_low is now a corner of the sign-off configuration, so every row holds there in CI.
 
 All figures in this note are from the schematic, in `signoff sim` runs of scratch decks and of the sens bench at the named corners, none of which but the block benches is kept in the project.
