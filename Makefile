@@ -2,13 +2,14 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png main test unit pending plots crossings extraction-table clean
+.PHONY: all rtl seq-netlist layout layout-png main test unit pending plots mismatch model-sweep crossings extraction-table clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: rtl layout main
+all: rtl seq-netlist layout main
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/didt_seq.vvp
@@ -16,6 +17,28 @@ rtl: build/rtl/didt_seq.vvp
 build/rtl/didt_seq.vvp: rtl/didt_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s didt_seq -o $@ $<
+
+# SYNTHESISED SEQUENCER FOR THE POWER-DOWN BENCHES
+# The flow's own synthesis step runs here with the flow's config.mk, so the benches simulate the netlist that is
+# placed and routed. Stale results are removed first because the flow's make would otherwise keep them.
+SEQ_WORK = $(CURDIR)/build/seq
+SEQ_SYNTH = $(SEQ_WORK)/results/ihp-sg13g2/didt_seq/base/1_2_yosys.v
+SEQ_LIBERTY = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+seq-netlist: build/seq/didt_seq.spice
+
+$(SEQ_SYNTH): rtl/didt_seq.sv flow/config.mk flow/didt_seq.sdc
+	rm -rf $(SEQ_WORK)/logs $(SEQ_WORK)/objects $(SEQ_WORK)/reports $(SEQ_WORK)/results
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(SEQ_WORK) \
+	  NUM_CORES=2 FLOW_VARIANT=base $(SEQ_SYNTH)
+
+build/seq/didt_seq.json: $(SEQ_SYNTH)
+	yosys -q -p "read_liberty -lib $(SEQ_LIBERTY); read_verilog $<; write_json $@"
+
+build/seq/didt_seq.spice: build/seq/didt_seq.json scripts/seq_netlist.py
+	rm -f $@
+	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL_SPICE) $@
 
 # DRAWN LEAVES
 # The script is quick, so it runs every time and a patched copy is always redrawn.
@@ -26,15 +49,16 @@ layout-png: layout
 	$(KLAYOUT) -r scripts/layout_png.py
 
 # MAIN JOB
-main: rtl layout
+main: rtl seq-netlist layout
 	$(SIGNOFF) sim signoff/didt.toml function --corner tt
 
 # CI
 # The pending list is printed even when a sign-off run fails, and the status of the runs is kept.
-test: rtl layout unit
+test: rtl seq-netlist layout unit
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo "Open items (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
 
 unit:
@@ -42,18 +66,33 @@ unit:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # CROSSINGS, OUTSIDE CI
-crossings: rtl layout
+crossings: rtl seq-netlist layout
 	$(PYTHON) scripts/crossings.py
 
-extraction-table: rtl layout
+extraction-table: rtl seq-netlist layout
 	$(PYTHON) scripts/extraction_table.py
 
-# DATASHEET CURVES
-plots: rtl layout
-	$(PYTHON) scripts/datasheet_plots.py
+# DATASHEET CURVES AND MISMATCH RECORD, OUTSIDE CI
+# matplotlib is installed here because CI, which makes no plots, does not install it.
+PLOTS_OUT ?= build/signoff/plots
+MISMATCH_OUT ?= build/signoff/mismatch
+JOBS ?= 2
+
+plots: rtl seq-netlist layout-png
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py --out $(PLOTS_OUT) -j $(JOBS)
+
+mismatch: rtl seq-netlist layout
+	$(PYTHON) scripts/mismatch.py --out $(MISMATCH_OUT) -j $(JOBS)
+
+# MODEL AGAINST TRANSISTORS, OUTSIDE CI
+MODEL_OUT ?= build/signoff/model_sweep
+
+model-sweep: rtl seq-netlist layout
+	$(PYTHON) scripts/model_sweep.py --out $(MODEL_OUT) -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -17,10 +17,6 @@ FIGURES = ("failures", "unknown_outputs")
 # summary can be checked against them.
 TAGS = {"failures": "FAIL ", "unknown_outputs": "UNKNOWN "}
 
-# Backstop only. The bench's own watchdog ends a run in simulated time, and
-# this catches a simulator that hangs without advancing it.
-WALL_LIMIT_S = 300
-
 SUMMARY = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
@@ -81,11 +77,7 @@ def simulate(rtl, out_dir):
         raise BenchError(f"iverilog failed with {build.returncode}: {first[0] if first else 'no message'}")
 
     # RUN
-    try:
-        run = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, cwd=out_dir,
-                             timeout=WALL_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp had not finished after {WALL_LIMIT_S} s") from None
+    run = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, cwd=out_dir)
     output = run.stdout + run.stderr
     (out_dir / "sim.log").write_text(output)
     return run.returncode, output

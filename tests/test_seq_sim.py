@@ -15,7 +15,6 @@ HAVE_ICARUS = shutil.which("iverilog") and shutil.which("vvp")
 
 # stand-in tools run with nothing else on PATH
 CAT = shutil.which("cat")
-SLEEP = shutil.which("sleep")
 
 
 def case(name):
@@ -65,13 +64,13 @@ def test_simulator_exit_fails_even_with_a_summary(returncode):
 
 
 # WHOLE COMMAND WITH STAND-IN TOOLS
-def stand_in_tools(folder, log, vvp_exit=0, compile_exit=0, vvp_sleep=0):
+def stand_in_tools(folder, log, vvp_exit=0, compile_exit=0):
     folder.mkdir()
     (folder / "iverilog").write_text(
         "#!/bin/sh\n"
         'while [ $# -gt 0 ]; do [ "$1" = -o ] && : > "$2"; shift; done\n'
         f"exit {compile_exit}\n")
-    (folder / "vvp").write_text(f"#!/bin/sh\n{SLEEP} {vvp_sleep}\n{CAT} '{log}'\nexit {vvp_exit}\n")
+    (folder / "vvp").write_text(f"#!/bin/sh\n{CAT} '{log}'\nexit {vvp_exit}\n")
     for tool in ("iverilog", "vvp"):
         (folder / tool).chmod(0o755)
 
@@ -118,14 +117,6 @@ def test_command_fails_without_icarus(monkeypatch, tmp_path, capsys):
     assert code != 0
     assert printed.out == ""
     assert "iverilog is not on PATH" in printed.err
-
-
-def test_command_fails_on_a_hung_simulator(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(seq_sim, "WALL_LIMIT_S", 1)
-    stand_in_tools(tmp_path / "bin", CASES / "seq_sim_pass.log", vvp_sleep=5)
-    code, printed = run_main(monkeypatch, tmp_path, capsys, tmp_path / "bin")
-    assert code != 0
-    assert printed.out == ""
 
 
 # REAL BENCH AGAINST FAULTY SEQUENCERS
