@@ -1,0 +1,6 @@
+.subckt didt_coil line_in line_out coilp coiln
+R1 line_in line_mid 0.14
+L1 line_mid line_out 0.26n
+L2 coilp coil_mid 52.3n
+R2 coil_mid coiln 212
+.ends didt_coil
