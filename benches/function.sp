@@ -37,7 +37,7 @@ CLN outn 0 300f
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(ready) v(pd) v(vdd_dig)
+save v(outp) v(outn) v(ready) v(pd) v(vdd_dig) v(en_bias) v(en_amp) v(clamp_n)
 tran 100p 5160n 0 1n
 let vd = v(outp) - v(outn)
 meas tran vdig find v(vdd_dig) at=10n
@@ -55,10 +55,20 @@ meas tran vd_final avg vd from=5000n to=5100n
 let settle = abs(vd_wake - vd_final) * 1000
 echo "settle_mv = $&settle"
 
+* FINAL OFFSET
+* Kept signed, unlike the settling, so that mismatch samples show their spread about zero.
+let offset = vd_final * 1000
+echo "final_offset_mv = $&offset"
+
 * SENSITIVITY
 meas tran vd_up avg vd from=5125n to=5128n
 meas tran vd_down avg vd from=5145n to=5148n
 let sens = (vd_up - vd_down) * 1000 / 40
 echo "sens_mv_per_ma_ns = $&sens"
+
+* WAVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd) v(en_bias) v(en_amp) v(clamp_n) v(ready) v(outp) v(outn)
 .endc
 .end

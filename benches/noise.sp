@@ -16,5 +16,11 @@ noise v(outp,outn) ILOAD dec 50 1meg 300meg
 setplot noise2
 let vn = onoise_total * 1000
 echo "vn_mv_rms = $&vn"
+
+* SPECTRUM FOR THE DATASHEET
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
