@@ -36,7 +36,7 @@ Review of the plan
      - A sequencer clocked at 100 MHz in power-down draws about 1 uA a flip-flop, and d_cosim draws no current, so the ``pd`` bench cannot see it.
      - breaks pd_current, hidden
      - Power-down current is stated with the clock stopped. The running-clock figure is a separate datasheet line.
-     - Not covered yet. The sequencer's leakage needs its synthesised netlist on the kit's cell SPICE, which waits for the flow (pending).
+     - Row pd_current of the ``pd`` bench at ff_hot, which holds the sequencer's synthesised netlist on the kit's cell SPICE (0.86 uA of 1.31 uA). The ``pd_clock`` bench gives the datasheet line with the clock running, 26 uA, about 2 uA a flop.
    * - DR-5
      - A pd pulse shorter than a clock period, or one given with the clock stopped, cleared the outputs but not the slot counter, so ready could rise with the amplifier off.
      - latent
@@ -104,7 +104,7 @@ Later cases
 Review of the work on the drawn core and the model
 --------------------------------------------------
 
-These cases come from a reading of the specification, the plan and the first build, in which nothing was simulated but single sens runs at two crossings.
+These cases come from a reading of the specification, the plan and the first build, in which nothing was simulated but single sens runs at two crossings. MF-1 and MR-1 were met later, while the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -119,12 +119,12 @@ These cases come from a reading of the specification, the plan and the first bui
      - Once a leaf is drawn, its extracted layout is what every bench simulates, and LVS does not compare resistor bodies. A planted fault that patches a drawn leaf's schematic then changes nothing that is simulated, and the fault check fails.
      - breaks the fault check
      - The circuit fault that must move a figure of the model patches a netlist that stays schematic (didt_core or didt_clamp), with a large effect.
-     - Not covered yet. The model and its fault come in the next part (pending, fault_model).
+     - Fault ``tests/faults/core_stage2_bias_from_vcm.patch``, stage 2's tails on vcm in didt_core, caught by row model_agreement. The model's block decks wire the leaves themselves, so the slip shows only in the macro's sens deck.
    * - WR-2
      - A pd bench that reads the sequencer's netlist from the flow bench's run finds nothing in a clean clone, because benches share no results. The kit's cell SPICE also ends in VDD and VSS pins that Liberty does not list.
      - breaks pd_current in CI
      - make builds the sequencer's gate netlist in SPICE, with its supply pins, from the RTL before the sign-off runs, as it now builds the layout.
-     - Not covered yet. The sequencer's netlist comes in the next part (pending, pd_sequencer). ``make layout`` already runs before the sign-off in ``make test``.
+     - ``make seq-netlist``, a prerequisite of ``make test`` like ``make layout``, runs the flow's synthesis step and writes ``build/seq/didt_seq.spice`` with VDD and VSS on every instance, which the ``pd`` bench includes. The clean-clone ``.ci/run`` of the sign-off covers it.
    * - WR-3
      - The crossings need each block's shortest bench, but only the reference had one.
      - blocks the crossings
@@ -133,8 +133,18 @@ These cases come from a reading of the specification, the plan and the first bui
    * - WR-4
      - A signed model error prints negative when the model reads low, and a negative figure never meets a lone max.
      - breaks model_agreement
-     - The error is to be printed as a magnitude.
-     - Not covered yet. The model bench comes in the next part (pending, model).
+     - The error is printed as a magnitude.
+     - The ``model`` bench (row model_agreement), and the tests of ``tests/test_model.py`` with the model above and below the transistors.
+   * - MF-1
+     - A planted slip in didt_core: stage 2's tails take their gate from vcm instead of nbias. The macro's sensitivity falls to 0.003 mV/(mA/ns), while the model, whose block decks wire the leaves themselves, still predicts 2.93.
+     - planted fault
+     - Caught by the model's agreement with the transistors (error 95000% against 5%).
+     - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_agreement".
+   * - MR-1
+     - The plan's gain formula RL/((1+η)·Rdeg/2 + 1/gm) leaves out three terms that the model needs. The pair's gds shunts RL (the plain form read 16% and 12% high on the schematic), the rppd's small-signal resistance in the kit's model (r_ac) leaves out its contacts, 70 ohm at w = 1u, and the tail's impedance, about 20 kohm a side in stage 2 against 0.7 kohm of Rdeg/2, is worth 2% of gain.
+     - erodes margin of model_agreement
+     - The model's stage gain includes gds, takes each resistor's r_dc, which includes the contacts, and puts the tail with its enable switch in parallel with Rdeg/2 (note on the terms of the stage gain).
+     - Row model_agreement at tt, and ``make model-sweep`` (``doc/model.md``) at the three corners.
    * - WR-5
      - At ss, 1.08 V, 105 C the sens bench gave 2.39 mV/(mA/ns), with mismatch down to 2.30, and ff at 1.32 V, -40 C gave 3.40.
      - erodes margin of sensitivity

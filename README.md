@@ -19,7 +19,7 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". No figure comes from the model yet. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Rows marked pending stand in `signoff/pending`.
+The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23, except the rows of the model, the flow and the power-down current, whose benches came later. Those come from the `signoff sim` runs named in `doc/datasheet.md`, made the same day on the same netlists. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built, and `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
@@ -38,19 +38,21 @@ The figures below come from `signoff run signoff/didt.toml`, the run that `make 
 | nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 0.96 to 1.45 at ss_cold, 0.37 to 0.49 at ff_hot, 0.53 to 0.81 at ss_hot_low | met, extracted |
 | noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | | met, extracted |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met, extracted |
-| pd_current, clock stopped | at most 2 uA | | | 0.45 | | | met, extracted, core alone |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | | met, extracted core, synthesised sequencer |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met, extracted |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | | met, extracted |
 | seq_bench, failures | 0 | 0 | | | | | met, Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | | met, Icarus |
-| model_agreement, model_sensitivity | at most 5%, 2.25 to 3.75 | | | | | | pending, no model yet |
-| seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 | | | | | | pending, no flow yet |
+| model_agreement, model against the transistors | at most 5% | 0.26 | | | | | met, model against extracted |
+| model_sensitivity, predicted from block runs | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | | met, model from extracted block runs |
+| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73, 0.095 | | | | | met, OpenROAD flow |
+| seq_route, detailed-route violations | 0 | 0 | | | | | met, OpenROAD flow |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.2 to 61.5 at tt | met, extracted |
-| current_rebuild (stretch) | at most 5 mA rms | | | | | | pending, no model yet |
+| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | | met, model |
 
 The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the extracted leaves. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
-Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure is that of the core. The sequencer's share waits for its synthesised netlist.
+Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.45 uA) and the synthesised sequencer on the kit's cell SPICE (0.86 uA), with the clock stopped. With the 100 MHz clock left running the sequencer draws 25.5 uA more, a line of its own in the datasheet.
 
 Each drawn leaf also has a configuration of kind analog of its own (`signoff/didt_bias.toml`, `didt_stage1.toml`, `didt_stage2.toml`, `didt_follower.toml`), in which `signoff run` found zero DRC errors and an LVS match in the same CI run, and one row on that block alone from its block bench, which loads the leaf with the rest of the macro (the other leaves as schematics):
 
@@ -65,8 +67,21 @@ Other records, each made by its own make target outside CI and naming its runs:
 - `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`). No entry missed.
 - `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, schematic against extracted (`make extraction-table`). Extraction cost about 14% of bandwidth and 4 to 6% of coil resonance, and moved the other figures by 1% or less but nonlinearity at ss_hot_low.
 - `doc/img/didt_core_layout.png`: the four drawn leaves (`make layout-png`).
+- `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes). Stage gains agree within 0.1%, sensitivity within 0.5%, bandwidth within 7% and noise within 2%. The offset sigma of eight samples reads 17 to 24% below that of the sens bench's ten, about the spread that so few samples allow.
 
-The curves of the datasheet are in `doc/datasheet.md`. They come from the schematic of the first cut and have not been remade on the extracted leaves.
+- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes). Every sample meets its row, and the untrimmed output offset has a sigma of 6.5 mV.
+
+The datasheet, `doc/datasheet.md`, holds the ports, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the extracted leaves.
+
+## Model
+
+`model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
+
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through didt_core, so a wiring slip in didt_core shows as a disagreement (the planted slip `tests/faults/core_stage2_bias_from_vcm.patch`, stage 2's tails biased from vcm, gives an error of 95000% and is caught by model_agreement). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt is the chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+
+## Sequencer
+
+didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosim with Icarus, and its own self-checking testbench runs in Icarus (`seq_sim` bench). The `seq_flow` bench (`scripts/seq_flow.py`) takes it through the kit's stock OpenROAD flow (`flow/`) with the slow and fast libraries and a 5% derate, and reads the worst slack at each corner and the detailed router's violations from the flow's reports. `make seq-netlist` runs the flow's own synthesis step from the RTL and writes the gate netlist as a SPICE subcircuit on the kit's standard cells, each instance with its VDD and VSS pins (`scripts/seq_netlist.py`), so that the pd bench simulates the sequencer on transistors. A planted slip in the RTL, the slot counter left running in power-down (`tests/faults/seq_counter_kept_on_pd.patch`), is caught by seq_bench.
 
 ## Layout
 
@@ -85,26 +100,30 @@ didt_clamp stays a schematic, as do the kit's control buffers and the wires betw
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for ngspice's d_cosim, draws the four leaves into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
+| `make` | compiles the sequencer for ngspice's d_cosim, synthesises it into `build/seq/didt_seq.spice`, draws the four leaves into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
 | `make test` | what CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make seq-netlist` | synthesises the sequencer with the flow's synthesis step and writes its SPICE netlist on the kit's standard cells |
 | `make layout` | draws didt_bias, didt_stage1, didt_stage2 and didt_follower from the kit's PCells (`layout/didt_core.py`) |
 | `make crossings` | runs the block benches and the main benches at the crossings of the operating range and writes `doc/crossings.md` (outside CI, about 4 minutes) |
 | `make extraction-table` | writes `doc/extraction.md`, schematic against extracted (outside CI, about 4 minutes) |
 | `make layout-png` | remakes `doc/img/didt_core_layout.png` with KLayout's renderer |
-| `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs |
+| `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs, the model's row-start record among them |
+| `make model-sweep` | runs the `model` bench and the ac, noise and sens benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 3 minutes) |
+| `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity and function benches at tt and writes `doc/mismatch.md` (outside CI, about 45 minutes on 3 cores) |
 
 One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one leaf's drawn checks with `signoff run signoff/didt_stage1.toml --only drc,lvs,pex`. `make test` takes about 17 minutes on 8 cores.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the last line of `signoff run signoff/didt.toml` is SIGNOFF OPEN, so the macro is not signed off yet. The four configurations of the drawn leaves each end in SIGNOFF PASS, and `make test` runs didt_stage2 last, so the last signoff line that CI prints is SIGNOFF PASS didt_stage2 while the macro's own verdict above it is SIGNOFF OPEN.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the four configurations of the drawn leaves after it, so each verdict stands on the last line of its own run and the last line that CI prints is that of didt_stage2.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
 - KLayout 0.30 to draw the leaves, and Magic and Netgen, which signoff runs for extraction and LVS.
-- Python 3 with pytest, and matplotlib for `make plots` only.
+- Yosys and OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform (`$FLOW_HOME`, `/opt/orfs/flow` when unset), and GNU time, which the flow uses.
+- Python 3 with pytest and numpy (the model and its bench), and matplotlib for `make plots` only.
 
-`.ci/run` installs pytest, make and patch where they are missing, checks that the other tools are present, and runs `make test`.
+`.ci/run` installs pytest, numpy, make, patch and GNU time where they are missing, checks that the other tools and the flow's platform are present, and runs `make test`.
 
 ## Layout of the repository
 
@@ -113,8 +132,10 @@ The project needs:
 | `circuit/` | one SPICE subcircuit a block, and `didt_core.spice`, which holds the hierarchy and the control buffers |
 | `layout/` | `didt_core.py`, the KLayout script that draws the four leaves |
 | `rtl/` | the sequencer `didt_seq` in SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow design: `config.mk`, the SDC with the 100 MHz clock, and the flow's hooks |
 | `benches/` | the ngspice decks (the block benches stage1, stage2, follower and reference among them), the coil model, the sequencer's Icarus testbench, and the linearity fit |
-| `scripts/` | the sequencer's command bench, the datasheet plots, the layout picture and the generators of `doc/crossings.md` and `doc/extraction.md` |
+| `model/` | the model's equations (`didt_model.py`) and the decks of its block runs |
+| `scripts/` | the model's command bench and its sweep, the sequencer's command benches (`seq_sim`, `seq_flow`) and its netlist writer, the datasheet plots, the layout picture and the generators of `doc/crossings.md`, `doc/extraction.md` and `doc/mismatch.md` |
 | `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn leaf, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which includes the sign-off configuration and is not run in CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

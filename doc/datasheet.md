@@ -1,54 +1,170 @@
 # di/dt monitor datasheet
 
-The macro amplifies the voltage that a supply line induces in a pickup coil beneath it. The coil gives M·di/dt with M = 0.92 nH, and the amplifier adds a gain of about 3.1, so the differential output reads 2.90 mV per mA/ns at tt (sens bench). The figures over corners are in the results table of the README. Every figure here comes from the schematic of the first cut, in the same run (`signoff run signoff/didt.toml`, as made by `make test` then), with the bench named beside it. Since then the leaves have been drawn and the beta multiplier moved to L = 1u, and the README holds the figures of the extracted leaves.
+The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 833 MHz, so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
-## Ports of didt_core
+```
+  vsup --R1--L1--> rows of the image sensor
+            :  K = 0.25, M = 0.92 nH
+  coilp --R2--L2-- coiln
+    |                |
+    Rb              Rb              to vcm, open in power-down
+    |                |
+  [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
+        ^                   ^                      ^                         |
+        +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+ [didt_clamp]
+  clk, rst_n, pd -> didt_seq -> en_bias, en_amp, clamp_n, ready
+```
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| coilp, coiln | input | pickup coil ends, biased to vcm through 24 kohm each while the amplifier is on |
-| outp, outn | output | differential output, 300 fF on each, common mode 0.40 V at 1.2 V and 27 C over process (power bench) |
-| en_bias | input | starts the reference (high) |
-| en_amp | input | starts the stages and followers (high), and releases the tie of the outputs to vss |
-| clamp_n | input | shorts outp to outn while low |
+The reference, both gain stages and the followers are drawn from the kit's PCells, and every figure of the transistors below is simulated on their extracted layouts (capacitance only). The output clamp, the kit's control buffers and the wires between the blocks stay schematic, with junction areas and estimated wire loads. The coil and the supply line are a lumped bench model outside the drawn core.
 
-The sequencer didt_seq drives the three control inputs from clk (100 MHz), rst_n and pd, and reports ready.
+## Ports
+
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | didt_core | supply | analog supply, 1.08 to 1.32 V |
+| coilp, coiln | didt_core | input | pickup coil ends, biased to vcm through 24 kohm each while the amplifier is on |
+| outp, outn | didt_core | output | differential output, 300 fF on each, common mode about 0.42 V at tt (function bench) |
+| en_bias | didt_core | input | starts the reference (high) |
+| en_amp | didt_core | input | starts the stages and followers (high) and releases the tie of the outputs to vss |
+| clamp_n | didt_core | input | shorts outp to outn while low |
+| vdd_dig | didt_seq | supply | digital supply of the sequencer, 1.08 to 1.32 V |
+| clk | didt_seq | input | 100 MHz clock |
+| rst_n | didt_seq | input | holds the power-down state while low |
+| pd | didt_seq | input | power-down (high), taken asynchronously |
+| ready | didt_seq | output | the output is valid (high) |
 
 ## Operating conditions
 
 | Condition | Range |
 |---|---|
-| Supply vdd (and vdd_dig) | 1.08 to 1.32 V |
+| Supply vdd and vdd_dig | 1.08 to 1.32 V |
 | Temperature | −40 to 105 C |
 | Load | 300 fF on each output |
 | Coil (bench model) | L1 = 0.26 nH, R1 = 0.14 ohm, L2 = 52.3 nH, R2 = 212 ohm, K = 0.25 |
 
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives) and ss_hot_low (ss, 1.08 V, 105 C, wcs passives). ss_hot_low is where the gain and the stage-2 tail headroom are least. The other crossings of the range are recorded in `doc/crossings.md`.
+
 ## Wake-up
 
-pd is taken asynchronously and its release through a two-flop synchroniser. The slots count cycles of clk.
+pd enters power-down asynchronously with no clock needed. It clears the four outputs, sets both flops of the release synchroniser and holds the slot counter at zero. Its release is taken through the synchroniser, so a pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step. The slots count cycles of clk.
 
 | Step | Time after pd falls |
 |---|---|
 | en_bias rises | 20 to 30 ns |
 | en_amp rises | 320 ns later |
 | clamp_n rises | 250 ns later |
-| ready rises | 100 ns later, 692 ns in all (function bench) |
+| ready rises | 100 ns later, 692 ns in all |
 
-The reference settles within 145 ns of en_bias at the worst corner (bias_start bench, ss_cold). The output comes to its final level about 10 ns after clamp_n rises, as seen in one ff_hot mismatch sample of the function bench rerun with extra probes. A pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step.
+The reference settles within 205 ns of en_bias at the worst corner (bias_startup). The output stands at its final quiescent level well before the 1 us mark at every corner, with mismatch too.
+
+![wake-up](img/didt_wake_up.png)
+
+## Results
+
+Every row of the specification, with the project's own rows marked. The figures of the transistors come from `signoff run signoff/didt.toml`, as `make test` runs it in a clean clone (CI run of 2026-12-23 on the extracted leaves), except where a row names another run. The model rows, the flow rows and pd_current, whose benches came in later, come from the `signoff sim` runs named beside them, made on 2026-12-23 on the same netlists. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source and run |
+|---|---|---|---|---|---|---|
+| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | extracted, CI |
+| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted, CI |
+| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted, CI |
+| wake_settle_mismatch (project) | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted, CI, worst of 10 samples |
+| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | extracted, CI |
+| sensitivity, ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted, CI |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | 2.83 to 2.99 | | | | extracted, CI, 10 samples |
+| sensitivity_mismatch_extremes (project) | 2.25 to 3.75 mV/(mA/ns) | | 2.63 to 2.88 | 2.84 to 2.94 | 2.44 to 2.55 | extracted, CI, 10 samples |
+| bandwidth | at least 300 MHz | 833 | 697 | 982 | 701 | extracted, CI |
+| coil_resonance | at least 1.5 GHz | 2.41 | 2.54 | 2.27 | 2.48 | extracted, CI |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 0.99 | 0.35 | 0.52 | extracted, CI |
+| nonlinearity_mismatch | at most 2% of full scale | 0.37 to 0.52 | | | | extracted, CI, 10 samples |
+| nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 0.96 to 1.45 | 0.37 to 0.49 | 0.53 to 0.81 | extracted, CI, 10 samples |
+| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | extracted, CI |
+| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted, CI |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted core, synthesised sequencer on the kit's cell SPICE, `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted, CI |
+| bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | extracted, CI |
+| model_agreement, model against transistors | at most 5% | 0.26 | | | | model and extracted, `signoff sim signoff/didt.toml model --corner tt` |
+| model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model, same run |
+| seq_bench, failures | 0 | 0 | | | | Icarus, CI |
+| seq_reset, unknown outputs | 0 | 0 | | | | Icarus, CI |
+| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73 | | | | OpenROAD flow, `signoff sim signoff/didt.toml seq_flow` |
+| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.095 | | | | same run |
+| seq_route, detailed-route violations | 0 | 0 | | | | same run |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.2 to 61.5 | | | | extracted, CI, 10 samples |
+| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | model, `signoff sim signoff/didt.toml model --corner tt` |
+
+Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
+
+The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 6.5 mV and a worst sample of −20 mV (`doc/mismatch.md`, `make mismatch`). No row limits it. Over the same samples the sensitivity has a mean of 2.92 mV/(mA/ns), a sigma of 0.045 and a lowest sample of 2.83, and the nonlinearity stays below 0.60%.
 
 ## Power
 
-The core draws 1.70 mA at tt, 1.2 V and 27 C (2.04 mW, power bench). In power-down, with the clock stopped, it draws 0.45 uA at ff, 1.32 V and 105 C (pd bench). The current of the sequencer in power-down, with the clock stopped and with it running, is not yet characterised.
+| Case | vdd | vdd_dig | Total | Run |
+|---|---|---|---|---|
+| Active, tt, 1.2 V, 27 C | 1.63 mA | | 1.95 mW | power bench, CI |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.45 uA | 0.86 uA | 1.31 uA | `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.45 uA | 25.5 uA | 26.0 uA | `signoff sim signoff/didt.toml pd_clock --corner ff_hot` |
+
+In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 47 cells with 13 flops) on the kit's standard-cell SPICE, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. The flops' clock pins then draw about 2 uA each, so a system that leaves the clock running in power-down must budget 26 uA. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
 
 ## Curves
 
-The di/dt response relative to its value at 10 MHz, at the three corners:
+Every curve comes from `make plots`, which runs each bench through `signoff sim` on the extracted leaves, with didt_clamp, the control buffers and the wiring of didt_core from the schematic. The footer of each picture names its bench and corner.
+
+The di/dt response relative to its value at 10 MHz, at tt, ss_cold and ff_hot (ac bench):
 
 ![di/dt response](img/didt_response.png)
 
-The deviation of the ramp plateaus from their least-squares line over ±60 mA/ns, in percent of the fitted output at the end of the range:
+The ramp plateaus over ±60 mA/ns at tt with their least-squares line, and the deviation from that line in percent of the fitted output at the end of the range (linearity bench):
 
 ![linearity](img/didt_linearity.png)
 
-Both come from `make plots`, which runs the ac and linearity benches through `signoff sim` on the schematic.
+The differential output noise density at tt and 105 C, the temperature at which the noise row is held (noise bench):
+
+![output noise](img/didt_noise.png)
+
+The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. The rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error.
+
+![row start](img/didt_row_start.png)
+
+The drawn core, from `make layout-png`:
+
+![layout](img/didt_core_layout.png)
+
+## Model
+
+`model/didt_model.py` is a small-signal model of the chain. The `model` bench takes all of its parameters at its corner from block runs of the extracted leaves, wired directly to each other and not through didt_core. The same command then runs the sens deck through didt_core on the same netlists and prints the model's error against it.
+
+The model is built from these equations:
+- Coil: M = K·√(L1·L2), open-circuit voltage s·M·i, loaded by the stage-1 input (R_in in parallel with C_in) through R2 and L2.
+- Gain stage: A = gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs = (Rdeg/2) in parallel with the tail's impedance, its current source under its enable switch.
+- Follower: Af = gm / (gm + gmb + gds + gds of the load).
+- One pole a stage, at the −3 dB frequency of its block response with the next stage as its load.
+- Sensitivity: S = M·R_in/(R_in + R2)·A1·A2·Af.
+- Untrimmed offset: σ_out² = Af²·(σf² + A2²·(σ2² + A1²·σ1²)), each stage's σ referred to its input from eight fixed-seed DC runs of the chain with the kit's mismatch sections.
+- Output noise: the chain's input-referred noise from .noise at 105 C times the model's transfer.
+- Rebuilt current: the integral of (v − v̄k)/S from the start of each 200 ns reference window, where v̄k is the output averaged over that window.
+
+The plain formula of the plan, A = RL/((1+η)·Rdeg/2 + 1/gm), leaves out two terms that matter here. The rppd loads must be taken with their contacts (70 ohm at w = 1u), and the tail's impedance (about 20 kohm a side in stage 2, against 0.7 kohm of Rdeg/2) is worth 2% of gain.
+
+Parameters and agreement at each corner, from `make model-sweep` (`doc/model.md`, runs of 2026-12-23):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Stage-1 gm a side (mS) | 4.33 | 3.44 | 5.17 |
+| Stage-1 RL, Rdeg (ohm) | 1146, 322 | 1248, 350 | 1048, 295 |
+| Stage-2 gm a side (mS) | 2.14 | 1.73 | 2.47 |
+| Stage-2 RL, Rdeg (ohm) | 2120, 1396 | 2308, 1519 | 1939, 1277 |
+| Gains A1, A2, Af | 2.448, 1.537, 0.847 | 2.359, 1.498, 0.852 | 2.440, 1.540, 0.843 |
+| Sensitivity, model (transistors), mV/(mA/ns) | 2.928 (2.921) | 2.769 (2.757) | 2.907 (2.900) |
+| Sensitivity error | 0.26% | 0.43% | 0.25% |
+| Bandwidth, model (ac bench), MHz | 819 (833) | 663 (697) | 1045 (982) |
+| Output noise at 105 C, model (noise bench), mV rms | 0.368 (0.363) | 0.363 (0.359) | 0.368 (0.363) |
+| Output offset sigma, model, mV | 6.7 | 6.2 | 7.2 |
+| Rebuilt current error, mA rms | 3.79 | 4.26 | 3.47 |
+
+The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 7%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 6.5 mV from the 100 samples of `doc/mismatch.md`.
+
+## Sequencer
+
+didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops, on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. The worst setup slack, 3.73 ns, is on that bound, and the worst hold slack, 0.095 ns, is at the fast library.
