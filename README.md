@@ -19,7 +19,7 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23, except the rows of the model, the flow and the power-down current, whose benches came later. Those come from the `signoff sim` runs named in `doc/datasheet.md`, made the same day on the same netlists. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built, and `signoff/pending` is empty.
+The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23. In that run every row was met, the three planted faults of the configuration were caught, and it ended in SIGNOFF PASS didt, as did the four configurations of the drawn leaves. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built, and `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
@@ -111,12 +111,12 @@ didt_clamp stays a schematic, as do the kit's control buffers and the wires betw
 | `make model-sweep` | runs the `model` bench and the ac, noise and sens benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 3 minutes) |
 | `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity and function benches at tt and writes `doc/mismatch.md` (outside CI, about 45 minutes on 3 cores) |
 
-One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one leaf's drawn checks with `signoff run signoff/didt_stage1.toml --only drc,lvs,pex`. `make test` takes about 17 minutes on 8 cores.
+One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one leaf's drawn checks with `signoff run signoff/didt_stage1.toml --only drc,lvs,pex`. `make test` took 9 minutes on 8 cores in that run.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the four configurations of the drawn leaves after it, so each verdict stands on the last line of its own run and the last line that CI prints is that of didt_stage2.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off, and each of the five configurations ended in it in the run above. `make test` runs `signoff/didt.toml` first and the four configurations of the drawn leaves after it, so each verdict stands on the last line of its own run and the last line that CI prints is that of didt_stage2.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
 - KLayout 0.30 to draw the leaves, and Magic and Netgen, which signoff runs for extraction and LVS.

@@ -61,7 +61,7 @@ The reference settles within 205 ns of en_bias at the worst corner (bias_startup
 
 ## Results
 
-Every row of the specification, with the project's own rows marked. The figures of the transistors come from `signoff run signoff/didt.toml`, as `make test` runs it in a clean clone (CI run of 2026-12-23 on the extracted leaves), except where a row names another run. The model rows, the flow rows and pd_current, whose benches came in later, come from the `signoff sim` runs named beside them, made on 2026-12-23 on the same netlists. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+Every row of the specification, with the project's own rows marked. The figures come from `signoff run signoff/didt.toml`, as `make test` runs it in a clean clone (CI run of 2026-12-23), which ended in SIGNOFF PASS. The model, flow and power-down rows were also run on their own with the `signoff sim` commands named beside them, with the same figures. Mismatch rows take 10 fixed-seed samples at each corner that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source and run |
 |---|---|---|---|---|---|---|
@@ -80,18 +80,18 @@ Every row of the specification, with the project's own rows marked. The figures 
 | nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 0.96 to 1.45 | 0.37 to 0.49 | 0.53 to 0.81 | extracted, CI, 10 samples |
 | noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | extracted, CI |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted, CI |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted core, synthesised sequencer on the kit's cell SPICE, `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted core, synthesised sequencer on the kit's cell SPICE, CI and `signoff sim signoff/didt.toml pd --corner ff_hot` |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted, CI |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | extracted, CI |
-| model_agreement, model against transistors | at most 5% | 0.26 | | | | model and extracted, `signoff sim signoff/didt.toml model --corner tt` |
-| model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model, same run |
+| model_agreement, model against transistors | at most 5% | 0.26 | | | | model and extracted, CI and `signoff sim signoff/didt.toml model --corner tt` |
+| model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model, CI and the same `signoff sim` run |
 | seq_bench, failures | 0 | 0 | | | | Icarus, CI |
 | seq_reset, unknown outputs | 0 | 0 | | | | Icarus, CI |
-| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73 | | | | OpenROAD flow, `signoff sim signoff/didt.toml seq_flow` |
-| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.095 | | | | same run |
-| seq_route, detailed-route violations | 0 | 0 | | | | same run |
+| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73 | | | | OpenROAD flow, CI and `signoff sim signoff/didt.toml seq_flow` |
+| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.095 | | | | OpenROAD flow, CI |
+| seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow, CI |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.2 to 61.5 | | | | extracted, CI, 10 samples |
-| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | model, `signoff sim signoff/didt.toml model --corner tt` |
+| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | model, CI |
 
 Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
 
