@@ -8,5 +8,6 @@ let offset_s1 = v(s1p) - v(s1n)
 let offset_s2 = v(s2p) - v(s2n)
 let offset_out = v(outp) - v(outn)
 print offset_s1 offset_s2 offset_out
+* DEVICE PROBES
 .endc
 .end

@@ -331,13 +331,28 @@ def block_model(folder, table):
                         gds=side("follower.pair", "gds"), load_gds=side("follower.load", "gds"), bandwidth=bandf)
     model = Model(coil, input_resistance, input_capacitance, stage("stage1", band1),
                   stage("stage2", band2), follower)
-    unit = totals["bias.unit"]["ids"]
-    if not unit > 1e-6:
-        raise BenchError(f"{folder}: the reference's unit carries {unit * 1e6:.3g} uA, so it has not started")
+    unit = reference_current(totals, folder)
     block = {"gains": (gain1, gain2, gainf), "loading": loading, "unit": unit, "levels": values,
              "noise": (noise_frequency, line_noise, output_noise),
              "currents": (side("stage1.pair", "ids"), side("stage2.pair", "ids"), side("follower.pair", "ids"))}
     return model, block
+
+
+def reference_current(totals, where):
+    """Current of the reference's unit diode. A run whose operating point found the beta multiplier's zero-current
+    state is refused, because its stages carry no bias."""
+    unit = totals["bias.unit"]["ids"]
+    if not unit > 1e-6:
+        raise BenchError(f"{where}: the reference's unit carries {unit * 1e6:.3g} uA, so it has not started")
+    return unit
+
+
+def offset_sample(text, table, nominal, gains, where):
+    """Input-referred offsets of one mismatch sample, once its reference is seen to have started."""
+    names = {"offset_s1", "offset_s2", "offset_out"} | {vector.lower() for vector, _ in table["bias.unit"]}
+    values = read_values(text, names, where)
+    reference_current(sum_probes({"bias.unit": table["bias.unit"]}, values), where)
+    return stage_offsets(values, nominal, gains)
 
 
 def stage_offsets(levels, nominal, gains):
@@ -355,9 +370,10 @@ def write_decks(folder, header, netlist, temp):
     if temp != NOISE_TEMP:
         decks["block_hot"] = write_deck(folder / "block_hot", BLOCK_AC, header_variant(header, temp=NOISE_TEMP),
                                         netlist, wires, probe_text=lines)
+    unit_lines = probe_lines({"bias.unit": table["bias.unit"]})
     for seed in OFFSET_SEEDS:
         decks[f"offset_{seed}"] = write_deck(folder / f"offset_{seed}", BLOCK_OFFSET, header_variant(header, seed=seed),
-                                             netlist, wires)
+                                             netlist, wires, probe_text=unit_lines)
     decks["macro"] = write_deck(folder / "macro", SENS_DECK, header, netlist)
     return table, decks
 
@@ -370,9 +386,8 @@ def figures(folder, table, logs):
     predicted = model.sensitivity * 1e9
 
     # OFFSET
-    levels = {"offset_s1", "offset_s2", "offset_out"}
-    samples = [stage_offsets(read_values(logs[f"offset_{seed}"], levels, f"offset sample {seed}"), block["levels"],
-                             block["gains"]) for seed in OFFSET_SEEDS]
+    samples = [offset_sample(logs[f"offset_{seed}"], table, block["levels"], block["gains"], f"offset sample {seed}")
+               for seed in OFFSET_SEEDS]
     sigmas = [math.sqrt(sum(sample[k] ** 2 for sample in samples) / len(samples)) for k in range(3)]
     offset_sigma = model.output_offset_sigma(*sigmas)
     offset_level = block["levels"]["offset_out"]

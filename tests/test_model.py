@@ -448,6 +448,26 @@ def test_block_run_without_a_started_reference_fails(tmp_path):
         model_bench.block_model(tmp_path / "block", table)
 
 
+def offset_log(table, unit_current):
+    lines = ["offset_s1 = 2e-3", "offset_s2 = 4e-3", "offset_out = 4e-3"]
+    lines += [f"{vector} = {unit_current if name == 'ids' else 1e-3:.10e}" for vector, name in table["bias.unit"]]
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_sample_with_a_started_reference_is_read():
+    table = model_bench.probes(case("model_netlist.spice"))
+    nominal = {"offset_s1": 0.0, "offset_s2": 0.0, "offset_out": 0.0}
+    shifts = model_bench.offset_sample(offset_log(table, 50e-6), table, nominal, (2.0, 1.5, 0.8), "sample")
+    assert shifts == pytest.approx((1e-3, 4e-3 / 1.5 - 2e-3, 4e-3 / 0.8 - 4e-3))
+
+
+def test_offset_sample_without_a_started_reference_fails():
+    table = model_bench.probes(case("model_netlist.spice"))
+    nominal = {"offset_s1": 0.0, "offset_s2": 0.0, "offset_out": 0.0}
+    with pytest.raises(BenchError, match="reference"):
+        model_bench.offset_sample(offset_log(table, 1e-12), table, nominal, (2.0, 1.5, 0.8), "sample")
+
+
 def test_command_without_its_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
