@@ -101,22 +101,23 @@ def stand_in_tools(folder, make_exit):
     return folder
 
 
-def test_failed_flow_step_fails(tmp_path, monkeypatch, capsys):
+def flow_in_stand_ins(tmp_path, monkeypatch, make_exit):
+    """A stock flow folder with the platform, the stand-in tools on PATH and a run folder."""
     flow_home = tmp_path / "flow"
     (flow_home / "platforms" / "ihp-sg13g2").mkdir(parents=True)
-    monkeypatch.setenv("PATH", str(stand_in_tools(tmp_path / "bin", 2)))
+    monkeypatch.setenv("PATH", str(stand_in_tools(tmp_path / "bin", make_exit)))
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_failed_flow_step_fails(tmp_path, monkeypatch, capsys):
+    flow_in_stand_ins(tmp_path, monkeypatch, 2)
     assert seq_flow.main([]) == 1
     assert "failed with 2" in capsys.readouterr().err
 
 
 def test_passing_flow_without_reports_fails(tmp_path, monkeypatch, capsys):
-    flow_home = tmp_path / "flow"
-    (flow_home / "platforms" / "ihp-sg13g2").mkdir(parents=True)
-    monkeypatch.setenv("PATH", str(stand_in_tools(tmp_path / "bin", 0)))
-    monkeypatch.setenv("FLOW_HOME", str(flow_home))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    flow_in_stand_ins(tmp_path, monkeypatch, 0)
     assert seq_flow.main([]) == 1
     assert "missing report" in capsys.readouterr().err
 
