@@ -136,12 +136,12 @@ These cases come from a reading of the specification, the plan and the first bui
      - The error is printed as a magnitude.
      - The ``model`` bench (row model_agreement), and the tests of ``tests/test_model.py`` with the model above and below the transistors.
    * - MF-1
-     - A planted slip in didt_core: stage 2's tails take their gate from vcm instead of nbias. The macro's sensitivity falls to 0.003 mV/(mA/ns), while the model, whose block decks wire the leaves themselves, still predicts 2.93.
+     - A planted slip in didt_core: stage 2's tails take their gate from vcm instead of nbias. The macro's sensitivity falls to 0.003 mV/(mA/ns) on the extracted leaves with the core from its schematic, while the model, whose block decks wire the leaves themselves, still predicts 2.93 (fault check of the clean-clone CI run).
      - planted fault
-     - Caught by the model's agreement with the transistors (error 95000% against 5%).
+     - Caught by the model's agreement with the transistors (error 95075% against 5%, same run).
      - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_agreement".
    * - MR-1
-     - The plan's gain formula RL/((1+η)·Rdeg/2 + 1/gm) leaves out three terms that the model needs. The pair's gds shunts RL (the plain form read 16% and 12% high on the schematic), the rppd's small-signal resistance in the kit's model (r_ac) leaves out its contacts, 70 ohm at w = 1u, and the tail's impedance, about 20 kohm a side in stage 2 against 0.7 kohm of Rdeg/2, is worth 2% of gain.
+     - The plan's gain formula RL/((1+η)·Rdeg/2 + 1/gm) leaves out three terms that the model needs. The pair's gds shunts RL (the plain form read 16% and 12% high on the schematic), the rppd's small-signal resistance in the kit's model (r_ac) leaves out its contacts, 70 ohm at w = 1u, and the tail's impedance, about 20 kohm a side in stage 2 against 0.7 kohm of Rdeg/2, is worth 2% of gain (model bench at tt on the extracted leaves).
      - erodes margin of model_agreement
      - The model's stage gain includes gds, takes each resistor's r_dc, which includes the contacts, and puts the tail with its enable switch in parallel with Rdeg/2 (note on the terms of the stage gain).
      - Row model_agreement at tt, and ``make model-sweep`` (``doc/model.md``) at the three corners.

@@ -77,7 +77,7 @@ The datasheet, `doc/datasheet.md`, holds the ports, the wake-up timing, every ro
 
 `model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
 
-The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through didt_core, so a wiring slip in didt_core shows as a disagreement (the planted slip `tests/faults/core_stage2_bias_from_vcm.patch`, stage 2's tails biased from vcm, gives an error of 95000% and is caught by model_agreement). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt is the chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through didt_core, so a wiring slip in didt_core shows as a disagreement (the planted slip `tests/faults/core_stage2_bias_from_vcm.patch`, stage 2's tails biased from vcm, gave an error of 95075% in the fault check of the CI run above and is caught by model_agreement). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt (CI run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
 
 ## Sequencer
 

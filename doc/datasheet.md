@@ -1,6 +1,6 @@
 # di/dt monitor datasheet
 
-The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 833 MHz, so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
+The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 833 MHz (extracted leaves, sens and ac benches of the CI run named under Results), so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -23,7 +23,7 @@ The reference, both gain stages and the followers are drawn from the kit's PCell
 |---|---|---|---|
 | vdd, vss | didt_core | supply | analog supply, 1.08 to 1.32 V |
 | coilp, coiln | didt_core | input | pickup coil ends, biased to vcm through 24 kohm each while the amplifier is on |
-| outp, outn | didt_core | output | differential output, 300 fF on each, common mode about 0.42 V at tt (function bench) |
+| outp, outn | didt_core | output | differential output, 300 fF on each, common mode about 0.42 V at tt (function bench of the CI run, extracted leaves) |
 | en_bias | didt_core | input | starts the reference (high) |
 | en_amp | didt_core | input | starts the stages and followers (high) and releases the tie of the outputs to vss |
 | clamp_n | didt_core | input | shorts outp to outn while low |
@@ -53,9 +53,9 @@ pd enters power-down asynchronously with no clock needed. It clears the four out
 | en_bias rises | 20 to 30 ns |
 | en_amp rises | 320 ns later |
 | clamp_n rises | 250 ns later |
-| ready rises | 100 ns later, 692 ns in all |
+| ready rises | 100 ns later, 692 ns in all (function bench of the CI run, extracted leaves, every corner) |
 
-The reference settles within 205 ns of en_bias at the worst corner (bias_startup). The output stands at its final quiescent level well before the 1 us mark at every corner, with mismatch too.
+The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row bias_startup of the CI run, extracted leaves). The output stands at its final quiescent level well before the 1 us mark at every corner, with mismatch too (rows wake_settle and wake_settle_mismatch of the same run).
 
 ![wake-up](img/didt_wake_up.png)
 
@@ -101,9 +101,9 @@ The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sig
 
 | Case | vdd | vdd_dig | Total | Run |
 |---|---|---|---|---|
-| Active, tt, 1.2 V, 27 C | 1.63 mA | | 1.95 mW | power bench, CI |
-| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.45 uA | 0.86 uA | 1.31 uA | `signoff sim signoff/didt.toml pd --corner ff_hot` |
-| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.45 uA | 25.5 uA | 26.0 uA | `signoff sim signoff/didt.toml pd_clock --corner ff_hot` |
+| Active, tt, 1.2 V, 27 C | 1.63 mA | | 1.95 mW | extracted, power bench of the CI run |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.45 uA | 0.86 uA | 1.31 uA | extracted core and synthesised sequencer, pd bench of the CI run and `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.45 uA | 25.5 uA | 26.0 uA | extracted core and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` (not run in CI) |
 
 In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 47 cells with 13 flops) on the kit's standard-cell SPICE, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. The flops' clock pins then draw about 2 uA each, so a system that leaves the clock running in power-down must budget 26 uA. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
 
@@ -123,7 +123,7 @@ The differential output noise density at tt and 105 C, the temperature at which 
 
 ![output noise](img/didt_noise.png)
 
-The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. The rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error.
+The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. In the model the rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error (row current_rebuild of the CI run).
 
 ![row start](img/didt_row_start.png)
 
@@ -145,7 +145,7 @@ The model is built from these equations:
 - Output noise: the chain's input-referred noise from .noise at 105 C times the model's transfer.
 - Rebuilt current: the integral of (v − v̄k)/S from the start of each 200 ns reference window, where v̄k is the output averaged over that window.
 
-The plain formula of the plan, A = RL/((1+η)·Rdeg/2 + 1/gm), leaves out two terms that matter here. The rppd loads must be taken with their contacts (70 ohm at w = 1u), and the tail's impedance (about 20 kohm a side in stage 2, against 0.7 kohm of Rdeg/2) is worth 2% of gain.
+The plain formula of the plan, A = RL/((1+η)·Rdeg/2 + 1/gm), leaves out two terms that matter here. The rppd loads must be taken with their contacts (70 ohm at w = 1u, the difference of the kit's r_dc and r_ac for a stage-2 load at the operating point of the model bench's block run at tt), and the tail's impedance (19.8 kohm a side in stage 2 in the same run, against 0.7 kohm of Rdeg/2) is worth 2% of gain.
 
 Parameters and agreement at each corner, from `make model-sweep` (`doc/model.md`, runs of 2026-12-23):
 
@@ -167,4 +167,4 @@ The model's gains agree with the block runs within 0.1%, because every term of t
 
 ## Sequencer
 
-didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops, on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. The worst setup slack, 3.73 ns, is on that bound, and the worst hold slack, 0.095 ns, is at the fast library.
+didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops (synthesis report of the seq_flow bench), on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. In the seq_flow bench of the CI run the worst setup slack, 3.73 ns, is on that bound, and the worst hold slack, 0.095 ns, is at the fast library.
