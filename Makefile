@@ -40,10 +40,12 @@ build/seq/didt_seq.spice: build/seq/didt_seq.json scripts/seq_netlist.py
 	rm -f $@
 	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL_SPICE) $@
 
-# DRAWN LEAVES
-# The script is quick, so it runs every time and a patched copy is always redrawn.
+# DRAWN BLOCKS
+# The scripts are quick, so they run every time and a patched copy is always redrawn.
+LEAF_LAYOUTS = didt_bias didt_stage1 didt_stage2 didt_follower
+
 layout:
-	$(KLAYOUT) -r layout/didt_core.py
+	for block in $(LEAF_LAYOUTS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 layout-png: layout
 	$(KLAYOUT) -r scripts/layout_png.py
