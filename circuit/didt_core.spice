@@ -14,19 +14,4 @@ XS2 vdd vss s1p s1n s2p s2n nbias en_amp_i didt_stage2
 XF vdd vss s2p s2n outp outn nbias en_amp_i didt_follower
 XC vdd vss outp outn clamp_n_i en_amp_i didt_clamp
 
-* WIRING
-XWIP coilp vss cparasitic c=5f
-XWIN coiln vss cparasitic c=5f
-XWS1P s1p vss cparasitic c=6f
-XWS1N s1n vss cparasitic c=6f
-XWS2P s2p vss cparasitic c=6f
-XWS2N s2n vss cparasitic c=6f
-XWOP outp vss cparasitic c=10f
-XWON outn vss cparasitic c=10f
-XWNB nbias vss cparasitic c=30f ; runs to every block
-XWCM vcm vss cparasitic c=8f
-XWEB en_bias_i vss cparasitic c=4f
-XWEA en_amp_i vss cparasitic c=8f
-XWCL clamp_n_i vss cparasitic c=3f
-
 .ends didt_core
