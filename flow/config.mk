@@ -11,7 +11,8 @@ export SYNTH_HDL_FRONTEND = slang
 # CORNERS
 # Repair and report at both ends of the kit's libraries, not at typical alone.
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+# The final hold slack lands a few ps under the repair margin, so the margin is set 50 ps above the 0.1 ns wanted.
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
