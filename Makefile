@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl seq-netlist layout layout-png main test unit pending plots mismatch model-sweep crossings extraction-table clean
+.PHONY: all rtl seq-netlist layout lef wire-budget layout-png main test unit pending plots mismatch model-sweep crossings extraction-table clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -42,10 +42,29 @@ build/seq/didt_seq.spice: build/seq/didt_seq.json scripts/seq_netlist.py
 
 # DRAWN BLOCKS
 # The scripts are quick, so they run every time and a patched copy is always redrawn.
-LEAF_LAYOUTS = didt_bias didt_stage1 didt_stage2 didt_follower
+LEAF_LAYOUTS = didt_bias didt_stage1 didt_stage2 didt_follower didt_clamp
 
 layout:
 	for block in $(LEAF_LAYOUTS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+	$(KLAYOUT) -r layout/didt_core.py
+
+# ABSTRACT
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: layout
+	mkdir -p build/lef
+	rm -f build/lef/didt_core.lef
+	CORE_GDS=$(CURDIR)/build/gds/didt_core.gds CORE_LEF=$(CURDIR)/build/lef/didt_core.lef \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) scripts/core_lef.tcl > build/lef/magic.log 2>&1 \
+	  || { cat build/lef/magic.log; exit 1; }
+
+# TOP-LEVEL WIRE BUDGETS
+# Each budget is the macro's net capacitance less the leaves' own on the ports that the net joins.
+DRAWN_CELLS = didt_core $(LEAF_LAYOUTS)
+
+wire-budget: layout
+	$(SIGNOFF) extract signoff/didt.toml $(DRAWN_CELLS)
+	$(PYTHON) scripts/wire_budget.py
 
 layout-png: layout
 	$(KLAYOUT) -r scripts/layout_png.py
@@ -56,7 +75,7 @@ main: rtl seq-netlist layout
 
 # CI
 # The pending list is printed even when a sign-off run fails, and the status of the runs is kept.
-test: rtl seq-netlist layout unit
+test: rtl seq-netlist layout lef unit wire-budget
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; \
