@@ -3,7 +3,7 @@ Design review
 
 The plan of the macro was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below names the case that failed, how badly, what was changed, and the bench, test or run that now covers it. Rows that point at a part not built yet say so, and the part stands in the pending list of the sign-off (``signoff/pending``).
 
-The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated, and cases met later on the circuits, at the crossings of the operating range and in the layout. The third table holds the findings of a reading of the plan and the first build against the work on the drawn core and the model.
+The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated, and cases met later on the circuits, at the crossings of the operating range and in the layout. The third table holds the findings of a reading of the plan and the first build against the work on the drawn core and the model. The fourth holds the findings of a reading of the plan's work beyond the specification (the drawn macro, the clock gate and the offset trim), with the cases met while the macro was drawn.
 
 Review of the plan
 ------------------
@@ -119,7 +119,7 @@ These cases come from a reading of the specification, the plan and the first bui
      - Once a leaf is drawn, its extracted layout is what every bench simulates, and LVS does not compare resistor bodies. A planted fault that patches a drawn leaf's schematic then changes nothing that is simulated, and the fault check fails.
      - breaks the fault check
      - The circuit fault that must move a figure of the model patches a netlist that stays schematic (didt_core or didt_clamp), with a large effect.
-     - Fault ``tests/faults/core_stage2_bias_from_vcm.patch``, stage 2's tails on vcm in didt_core, caught by row model_agreement. The model's block decks wire the leaves themselves, so the slip shows only in the macro's sens deck.
+     - Until didt_core was drawn, fault ``tests/faults/core_stage2_bias_from_vcm.patch`` (stage 2's tails on vcm in didt_core) was caught by row model_agreement. Once didt_core was drawn that patch changed nothing simulated (WR2-6), and it was replaced by MF-2.
    * - WR-2
      - A pd bench that reads the sequencer's netlist from the flow bench's run finds nothing in a clean clone, because benches share no results. The kit's cell SPICE also ends in VDD and VSS pins that Liberty does not list.
      - breaks pd_current in CI
@@ -139,7 +139,7 @@ These cases come from a reading of the specification, the plan and the first bui
      - A planted slip in didt_core: stage 2's tails take their gate from vcm instead of nbias. The macro's sensitivity falls to 0.003 mV/(mA/ns) on the extracted leaves with the core from its schematic, while the model, whose block decks wire the leaves themselves, still predicts 2.93 (fault check of the clean-clone CI run).
      - planted fault
      - Caught by the model's agreement with the transistors (error 95075% against 5%, same run).
-     - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_agreement".
+     - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_agreement", until didt_core was drawn. Retired with WR2-6 and replaced by MF-2.
    * - MR-1
      - The plan's gain formula RL/((1+η)·Rdeg/2 + 1/gm) leaves out three terms that the model needs. The pair's gds shunts RL (the plain form read 16% and 12% high on the schematic), the rppd's small-signal resistance in the kit's model (r_ac) leaves out its contacts, 70 ohm at w = 1u, and the tail's impedance, about 20 kohm a side in stage 2 against 0.7 kohm of Rdeg/2, is worth 2% of gain (model bench at tt on the extracted leaves).
      - erodes margin of model_agreement
@@ -151,3 +151,57 @@ These cases come from a reading of the specification, the plan and the first bui
      - As LR-2.
      - As LR-2.
 
+Review of the work beyond the specification
+-------------------------------------------
+
+WR2-1 to WR2-6 come from a reading of the specification, the plan with its section on the work beyond the specification, and the project with four leaves drawn. WR2-1 to WR2-3 belong to the clock gate and the offset trim, which are not built yet and stand in ``signoff/pending``. The other rows were met while the whole macro was drawn. Every run named below is a run of ``signoff run`` on the configuration that it names unless another command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR2-4
+     - The budgets of the drawn top level (coil pins 5 fF, pairs 6 fF, outputs 10 fF, nbias 30 fF) cannot be read from the macro's extraction alone, because the leaves' own extractions already hold 14.6 fF on coilp and 85 fF on nbias.
+     - budgets unmeasurable as written
+     - Each budget is the top level's share, the macro's net capacitance less the leaves' own on the ports that the net joins, and both numbers are printed.
+     - ``scripts/wire_budget.py`` (``make wire-budget``, a step of ``make test`` that fails on a budget exceeded) with its tests in ``tests/test_wire_budget.py``. The README gives both numbers for every net.
+   * - WR2-5
+     - Splitting the layout script moves the code that the stage-2 layout fault patches, so the patch no longer applies. A resistor slip drawn inside a leaf reaches both the model's block decks and the macro, so model_agreement cannot see it.
+     - breaks the fault check
+     - The stage-2 patch moved with its code to ``layout/didt_stage2.py``. The model fault became stage 1's degeneration at a quarter length, in schematic and layout alike (MF-2).
+     - LF-1 and MF-2 below.
+   * - WR2-6
+     - Once didt_core is drawn, the faults that patch only ``circuit/didt_core.spice`` change nothing that is simulated, so neither is caught and the fault check fails.
+     - breaks the fault check
+     - A circuit fault is a slip made in the schematic and the layout alike, so LVS still matches and a row must catch it. A slip in the top-level layout alone is caught by the macro's LVS.
+     - CF-1, MF-2 and LF-2 below.
+   * - CF-1
+     - A planted slip made in ``circuit/didt_core.spice`` and ``layout/didt_core.py`` alike: stage 2's inputs are crossed, so the sensitivity changes sign.
+     - planted fault
+     - Caught by row sensitivity.
+     - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:sensitivity".
+   * - MF-2
+     - A planted slip made in ``circuit/didt_stage1.spice`` and ``layout/didt_stage1.py`` alike: stage 1's degeneration resistor at a quarter of its length. The model, whose block decks read the same extracted leaf, predicts 3.95 mV/(mA/ns) (``signoff sim signoff/didt.toml model --corner tt`` on a patched copy).
+     - planted fault
+     - Caught by row model_sensitivity (at most 3.75).
+     - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_sensitivity".
+   * - LF-2
+     - A planted slip in the top-level layout alone: stage 2's nbias tap is left off the trunk, so its tail gates float.
+     - planted fault
+     - Caught by the macro's LVS, which finds one net more in the layout.
+     - ``[[fault]]`` of ``signoff/didt_core.toml``, fails = "lvs".
+   * - TL-1
+     - The clamp as first drawn, with the schematic's 4u short, measured 1280 ohm from outp to outn at ss_cold against 600 ohm allowed, because the outputs sit near 0.4 V while clamped and the switches have little gate drive there.
+     - breaks clamp_short
+     - XMSN widened to 12u (note on the clamp short at ss_cold). It reads 326 ohm at ss_cold.
+     - Row clamp_short of ``signoff/didt_clamp.toml`` at every corner.
+   * - TL-2
+     - The sequencer's final hold slack, 0.095 ns, was below the flow's own repair margin of 0.1 ns.
+     - erodes margin of seq_hold_slack
+     - The flow's hold repair margin raised to 0.15 ns. The final hold slack is 0.142 ns (``signoff sim signoff/didt.toml seq_flow``).
+     - Row seq_hold_slack of ``signoff/didt.toml``.
