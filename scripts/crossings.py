@@ -102,8 +102,9 @@ def write_report(results, started):
         "",
         "Every figure is held to the same limit as its row in the sign-off configuration, and the status is the "
         "one that signoff printed. signoff calls a run schematic while any block in it is, so the last column "
-        "names the blocks that were simulated from their schematics. The drawn leaves (didt_bias, didt_stage1, "
-        "didt_stage2, didt_follower) are simulated from their extracted layouts wherever they are not named there. "
+        "names the blocks that were simulated from their schematics. A bench that instantiates the macro simulates "
+        "the extraction of the whole drawn didt_core, and a block bench gets its leaf's own extraction, wherever "
+        "they are not named there. "
         "Only ss_hot_low is also a corner of the sign-off configuration, so the others are not run in CI.",
         "",
         "| Corner | Process, supply, temperature |",

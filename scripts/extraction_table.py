@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from crossings import ROOT, RunError, read_rows, schematic_blocks
+from crossings import ROOT, RunError, read_rows
 
 CONFIG = "signoff/didt.toml"
 LEAVES_CONFIG = "build/extraction/didt_leaves.toml"
@@ -16,23 +16,41 @@ ROWS = {"ac": ("bandwidth", "coil_resonance"), "sens": ("sensitivity",), "noise"
         "linearity": ("nonlinearity",)}
 
 # Schematic: every drawn cell from its schematic. Leaves: the drawn leaves extracted inside the core's
-# schematic. Macro: the extraction of the whole drawn macro.
+# schematic, which the decks include. Macro: the extraction of the whole drawn macro. Each view names the
+# drawn cells whose netlists in the run must hold extracted capacitors.
 VIEWS = {
-    "schematic": (CONFIG, True, set(DRAWN)),
-    "leaves": (LEAVES_CONFIG, False, {"didt_core"}),
-    "macro": (CONFIG, False, set()),
+    "schematic": (CONFIG, True, set()),
+    "leaves": (LEAVES_CONFIG, False, set(DRAWN) - {"didt_core"}),
+    "macro": (CONFIG, False, {"didt_core"}),
 }
 
 
 def leaves_config():
-    """The sign-off configuration with didt_core's layout taken away, so the core is its schematic."""
+    """The sign-off configuration without didt_core, so the decks' own include of its schematic stands."""
     text = (ROOT / CONFIG).read_text()
-    text, count = re.subn(r'(\[\[cell\]\]\nname = "didt_core"\nlayout = )"[^"]*"', r'\1""', text)
-    if count != 1:
-        raise RunError(f"{CONFIG} lists no layout for didt_core")
+    text, entries = re.subn(r'\[\[cell\]\]\nname = "didt_core"\nlayout = "[^"]*"\n\n', "", text)
+    text, names = re.subn(r'"didt_core", ', "", text)
+    if entries != 1 or names < 1:
+        raise RunError(f"{CONFIG} does not list didt_core as expected")
     path = ROOT / LEAVES_CONFIG
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def extracted_cells(path):
+    """Subcircuits of a run's cell netlist that hold at least one capacitor."""
+    found, current = set(), None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Cc":
+            found.add(current)
+    return found
 
 
 def simulate(bench, corner, view):
@@ -48,10 +66,14 @@ def simulate(bench, corner, view):
     found = {row["row"]: row for row in rows if row["row"] in ROWS[bench]}
     if set(found) != set(ROWS[bench]):
         raise RunError(f"{bench} at {corner} gave rows {sorted(found)}, expected {sorted(ROWS[bench])}")
-    listed = schematic_blocks(done.stdout)
-    named = set() if listed == "none" else {block.strip() for block in listed.split(",")}
-    if named & set(DRAWN) != expected:
-        raise RunError(f"{bench} at {corner} ({view}): schematic blocks were {listed!r}")
+    netlists = list((ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench).glob("*/cells.spice"))
+    if len(netlists) != 1:
+        raise RunError(f"{bench} at {corner} ({view}) left {len(netlists)} cell netlists, expected one")
+    extracted = extracted_cells(netlists[0]) & set(DRAWN)
+    if not expected <= extracted or (view == "schematic" and extracted):
+        raise RunError(f"{bench} at {corner} ({view}): extracted cells were {sorted(extracted)}")
+    if view == "leaves" and "didt_core" in extracted:
+        raise RunError(f"{bench} at {corner} (leaves): didt_core was extracted")
     return found
 
 
@@ -69,8 +91,9 @@ def main():
         "",
         "Each figure comes from `signoff sim CONFIG BENCH --corner C --samples 0`. The schematic column adds "
         "`--schematic`, so every drawn cell is simulated from its schematic, with junction areas and no wire "
-        "loads. The leaves column runs a copy of the sign-off configuration without didt_core's layout, so the "
-        "extracted leaves (capacitance only) sit in the core's schematic with no wire between them. The macro "
+        "loads. The leaves column runs a copy of the sign-off configuration that does not list didt_core, so the "
+        "decks include its schematic and the extracted leaves (capacitance only) sit in it with no wire between "
+        "them. The macro "
         "column is the sign-off configuration itself, in which the benches simulate the extraction of the whole "
         "drawn didt_core with its top-level wires and kit buffers. The last column is the cost of the top-level "
         "wiring.",

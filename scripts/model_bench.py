@@ -16,7 +16,6 @@ import didt_model  # noqa: E402
 from didt_model import Follower, Model, ModelError, Stage  # noqa: E402
 
 COIL = ROOT / "benches" / "coil.spice"
-CORE = ROOT / "circuit" / "didt_core.spice"
 SENS_DECK = ROOT / "benches" / "sens.sp"
 BLOCK_AC = ROOT / "model" / "block_ac.sp"
 BLOCK_OFFSET = ROOT / "model" / "block_offset.sp"
@@ -27,7 +26,6 @@ REBUILD_SEED = 1
 WORKERS = 2
 
 # Wire loads of the core that the leaf chain takes over, by net.
-CHAIN_NETS = ("coilp", "coiln", "s1p", "s1n", "s2p", "s2n", "outp", "outn", "nbias", "vcm")
 
 # Instance of each leaf in model/leaf_chain.spice
 INSTANCES = {"bias": "xbias", "stage1": "xs1", "stage2": "xs2", "follower": "xf"}
@@ -202,15 +200,6 @@ def sum_probes(table, values):
 
 
 # DECKS
-def wire_loads(core_text):
-    """The core's estimated wire loads on the nets of the leaf chain, as lines for it."""
-    lines = []
-    for instance, net, value in re.findall(r"(?im)^(x\w+)\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", core_text):
-        if net.lower() in CHAIN_NETS:
-            lines.append(f"{instance}_CHAIN {net} 0 cparasitic c={value}")
-    return lines
-
-
 def header_variant(header, temp=None, seed=None):
     """The header at another temperature, or with the kit's mismatch sections and a seed."""
     if temp is not None:
@@ -364,16 +353,15 @@ def stage_offsets(levels, nominal, gains):
 
 def write_decks(folder, header, netlist, temp):
     table = probes(netlist.read_text())
-    wires = wire_loads(CORE.read_text())
     lines = probe_lines(table)
-    decks = {"block": write_deck(folder / "block", BLOCK_AC, header, netlist, wires, probe_text=lines)}
+    decks = {"block": write_deck(folder / "block", BLOCK_AC, header, netlist, probe_text=lines)}
     if temp != NOISE_TEMP:
         decks["block_hot"] = write_deck(folder / "block_hot", BLOCK_AC, header_variant(header, temp=NOISE_TEMP),
-                                        netlist, wires, probe_text=lines)
+                                        netlist, probe_text=lines)
     unit_lines = probe_lines({"bias.unit": table["bias.unit"]})
     for seed in OFFSET_SEEDS:
         decks[f"offset_{seed}"] = write_deck(folder / f"offset_{seed}", BLOCK_OFFSET, header_variant(header, seed=seed),
-                                             netlist, wires, probe_text=unit_lines)
+                                             netlist, probe_text=unit_lines)
     decks["macro"] = write_deck(folder / "macro", SENS_DECK, header, netlist)
     return table, decks
 

@@ -107,5 +107,5 @@ def netlist_note(config):
     if not drawn:
         return "schematic only"
     if not kept:
-        return "extracted leaves, core wiring from the schematic"
-    return f"extracted leaves, {', '.join(kept)} and core wiring from the schematic"
+        return "extracted layouts of every drawn cell"
+    return f"extracted layouts, {', '.join(kept)} from the schematic"

@@ -364,9 +364,10 @@ def test_header_without_a_seed_fails():
         model_bench.header_variant(case("model_header_no_seed.spice"), seed=1)
 
 
-def test_wire_loads_follow_the_core():
-    lines = model_bench.wire_loads("XWS1P s1p vss cparasitic c=6f\nXWEB en_bias_i vss cparasitic c=4f\n")
-    assert lines == ["XWS1P_CHAIN s1p 0 cparasitic c=6f"]
+def test_sens_deck_takes_the_drawn_core_from_the_netlist():
+    cells = {"didt_core", "didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp", "sg13g2_buf_1"}
+    text = "\n".join(model_bench.expand(ROOT / "benches" / "sens.sp", cells))
+    assert ".subckt didt_core" not in text and ".subckt didt_coil" in text
 
 
 def test_sens_deck_goes_through_the_core_and_leaves_the_leaves_to_the_netlist():

@@ -91,7 +91,14 @@ def test_no_fall_fails():
 def test_note_names_the_kept_blocks():
     config = {"library": {"cells": ["didt_bias", "didt_clamp"]},
               "cell": [{"name": "didt_bias", "layout": "build/gds/didt_bias.gds"}]}
-    assert sim_runs.netlist_note(config) == "extracted leaves, didt_clamp and core wiring from the schematic"
+    assert sim_runs.netlist_note(config) == "extracted layouts, didt_clamp from the schematic"
+
+
+def test_note_with_every_cell_drawn():
+    config = {"library": {"cells": ["didt_core", "didt_bias"]},
+              "cell": [{"name": "didt_core", "layout": "build/gds/didt_core.gds"},
+                       {"name": "didt_bias", "layout": "build/gds/didt_bias.gds"}]}
+    assert sim_runs.netlist_note(config) == "extracted layouts of every drawn cell"
 
 
 def test_note_without_layouts():
