@@ -2,7 +2,7 @@
 
 This is a hard analog macro that measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The monitored supply line runs straight over a spiral pickup coil. The coil's voltage M·di/dt is amplified differentially to 3 mV per mA/ns with a bandwidth above 300 MHz, so the row-start current surge behind row-wise banding is captured with its phase intact. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
-The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. The reference, both gain stages and the followers are drawn from the kit's PCells and simulated from their extracted layouts.
+The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. The whole macro, didt_core, is drawn as one cell: the five analog leaves from the kit's PCells and three kit buffers on the control pins, placed and wired by one top-level script. Every bench that instantiates the macro simulates the extraction of that cell.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -19,65 +19,92 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-The figures below come from `signoff run signoff/didt.toml`, the run that `make test` makes, in a clean clone on 2026-12-23. In that run every row was met, the three planted faults of the configuration were caught, and it ended in SIGNOFF PASS didt, as did the four configurations of the drawn leaves. didt_bias, didt_stage1, didt_stage2 and didt_follower are their extracted layouts (capacitance only). didt_clamp, the kit's control buffers and the wires between blocks in didt_core stay schematic, with junction areas and estimated wire loads, so signoff labels each row "on the schematic". The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built, and `signoff/pending` is empty.
+The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23: `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner before the planted faults. Every row was met, and signoff labels each one "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. The specification's rows are all built. The project's rows for the clock gate and the offset trim are not, and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
-| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | | met, extracted |
-| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met, extracted |
-| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | | met, extracted |
-| wake_settle_mismatch (project row) | at most 5 mV | | | | | 0.00 at every corner | met, extracted |
-| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | | met, extracted |
-| sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met, extracted |
-| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.83 to 2.99 at tt | met, extracted |
-| sensitivity_mismatch_extremes (project row) | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.63 to 2.88 at ss_cold, 2.84 to 2.94 at ff_hot, 2.44 to 2.55 at ss_hot_low | met, extracted |
-| bandwidth | at least 300 MHz | 833 | 697 | 982 | 701 | | met, extracted |
-| coil_resonance | at least 1.5 GHz | 2.41 | 2.54 | 2.27 | 2.48 | | met, extracted |
-| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 0.99 | 0.35 | 0.52 | | met, extracted |
-| nonlinearity_mismatch | at most 2% of full scale | | | | | 0.37 to 0.52 at tt | met, extracted |
-| nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 0.96 to 1.45 at ss_cold, 0.37 to 0.49 at ff_hot, 0.53 to 0.81 at ss_hot_low | met, extracted |
-| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | | met, extracted |
-| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met, extracted |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | | met, extracted core, synthesised sequencer |
-| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met, extracted |
-| bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | | met, extracted |
+| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | | met |
+| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met |
+| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | | met |
+| wake_settle_mismatch (project row) | at most 5 mV | | | | | 0.00 at every corner | met |
+| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | | met |
+| sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.88 to 2.96 at tt | met |
+| sensitivity_mismatch_extremes (project row) | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.70 to 2.81 at ss_cold, 2.87 to 2.93 at ff_hot, 2.48 to 2.54 at ss_hot_low | met |
+| bandwidth | at least 300 MHz | 841 | 708 | 984 | 711 | | met |
+| coil_resonance | at least 1.5 GHz | 2.42 | 2.55 | 2.27 | 2.48 | | met |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.52 | | met |
+| nonlinearity_mismatch | at most 2% of full scale | | | | | 0.40 to 0.49 at tt | met |
+| nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 1.05 to 1.26 at ss_cold, 0.37 to 0.46 at ff_hot, 0.52 to 0.71 at ss_hot_low | met |
+| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | | met |
+| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | | met |
+| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met |
+| bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | | met |
 | seq_bench, failures | 0 | 0 | | | | | met, Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | | met, Icarus |
-| model_agreement, model against the transistors | at most 5% | 0.26 | | | | | met, model against extracted |
+| model_agreement, model against the transistors | at most 5% | 0.26 | | | | | met, model against the extracted macro |
 | model_sensitivity, predicted from block runs | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | | met, model from extracted block runs |
-| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73, 0.095 | | | | | met, OpenROAD flow |
+| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.75, 0.142 | | | | | met, OpenROAD flow |
 | seq_route, detailed-route violations | 0 | 0 | | | | | met, OpenROAD flow |
-| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.2 to 61.5 at tt | met, extracted |
-| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | | met, model |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.5 to 63.2 at tt | met |
+| current_rebuild (stretch) | at most 5 mA rms | 3.68 | | | | | met, model |
 
-The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the extracted leaves. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
+The same run caught all three planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95) and the slot counter left running in power-down (seq_bench, 70 failures).
 
-Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.45 uA) and the synthesised sequencer on the kit's cell SPICE (0.86 uA), with the clock stopped. With the 100 MHz clock left running the sequencer draws 25.5 uA more, a line of its own in the datasheet.
+The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
-Each drawn leaf also has a configuration of kind analog of its own (`signoff/didt_bias.toml`, `didt_stage1.toml`, `didt_stage2.toml`, `didt_follower.toml`), in which `signoff run` found zero DRC errors and an LVS match in the same CI run, and one row on that block alone from its block bench, which loads the leaf with the rest of the macro (the other leaves as schematics):
+Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.46 uA) and the synthesised sequencer (0.86 uA), with the clock stopped. With the 100 MHz clock left running the sequencer draws 27.8 uA, and the macro 28.3 uA (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`, not run in CI), a line of its own in the datasheet.
 
-| Leaf | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
+### Drawn cells
+
+Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. `signoff run` of each of the six configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
+
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
+| didt_core | 8149 | 636 | core_gain, coil pins to outputs at 10 MHz | 2.44 to 4.07 | 3.01 to 3.18 |
 | didt_bias | 2068 | 169 | reference_unit, current of one tail unit | 10 to 50 uA | 15.5 to 40.4 uA |
 | didt_stage1 | 1624 | 184 | stage1_gain, loaded by stage 2 | 2.0 to 2.9 | 2.37 to 2.46 |
 | didt_stage2 | 710 | 75 | stage2_gain, loaded by the followers | 1.3 to 1.8 | 1.50 to 1.54 |
 | didt_follower | 733 | 65 | follower_gain into 300 fF | 0.78 to 0.95 | 0.84 to 0.85 |
+| didt_clamp | 97 | 14 | clamp_short, outp to outn with clamp_n low | at most 600 ohm | 98 to 326 ohm |
 
-Other records, each made by its own make target outside CI and naming its runs:
+The limits of core_gain are the specification's sensitivity window over the coil's M of 0.922 nH. The limit of clamp_short is the two followers' output resistance in series (2 × 300 ohm), so the clamp takes at least half of a differential drive. didt_core's configuration also checks its LEF, and catches a planted slip in the top-level layout alone, stage 2's nbias tap left off the trunk (`tests/faults/core_layout_stage2_nbias_open.patch`), by LVS. The stage-2 layout slip of `signoff/didt_stage2.toml` is caught there in the same way.
+
+### Top-level wiring
+
+Each wire budget is the top level's own share of a net, its capacitance in the macro's extraction less the leaves' own extracted capacitance on the ports that it joins. `make wire-budget`, a step of `make test`, extracts didt_core and the five leaves with `signoff extract` and prints both numbers (work tree, 2026-12-23):
+
+| Net | Macro (fF) | Leaves' own (fF) | Top level (fF) | Budget (fF) |
+|---|---|---|---|---|
+| coilp | 19.02 | 14.65 | 4.37 | 5 |
+| coiln | 18.49 | 15.54 | 2.96 | 5 |
+| s1p | 20.11 | 15.28 | 4.83 | 6 |
+| s1n | 21.36 | 16.91 | 4.45 | 6 |
+| s2p | 10.92 | 8.42 | 2.49 | 6 |
+| s2n | 10.69 | 8.10 | 2.59 | 6 |
+| outp | 19.08 | 16.65 | 2.43 | 10 |
+| outn | 19.59 | 17.11 | 2.47 | 10 |
+| nbias | 97.50 | 85.33 | 12.17 | 30 |
+
+The top-level wiring costs about 5% of bandwidth and under 1% of coil resonance against the extracted leaves in the core's schematic, and moves sensitivity, noise and nonlinearity by 0.3% or less (`doc/extraction.md`).
+
+### Other records
+
+Each is made by its own make target outside CI and names its runs:
 - `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`). No entry missed.
-- `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, schematic against extracted (`make extraction-table`). Extraction cost about 14% of bandwidth and 4 to 6% of coil resonance, and moved the other figures by 1% or less but nonlinearity at ss_hot_low.
-- `doc/img/didt_core_layout.png`: the four drawn leaves (`make layout-png`).
-- `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes). Stage gains agree within 0.1%, sensitivity within 0.5%, bandwidth within 7% and noise within 2%. The offset sigma of eight samples reads 17 to 24% below that of the sens bench's ten, about the spread that so few samples allow.
+- `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, on the schematic, with the leaves extracted in the core's schematic, and with the whole macro extracted (`make extraction-table`). Against the schematic, the drawn macro loses about 20% of bandwidth and 3 to 7% of coil resonance, and the other figures move by 2.1% or less but nonlinearity at ss_hot_low (-8%).
+- `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
+- `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes).
+- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes).
 
-- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes). Every sample meets its row, and the untrimmed output offset has a sigma of 6.5 mV.
-
-The datasheet, `doc/datasheet.md`, holds the ports, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the extracted leaves.
+The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 
 ## Model
 
 `model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
 
-The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through didt_core, so a wiring slip in didt_core shows as a disagreement (the planted slip `tests/faults/core_stage2_bias_from_vcm.patch`, stage 2's tails biased from vcm, gave an error of 95075% in the fault check of the CI run above and is caught by model_agreement). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt (CI run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks carry no top-level wiring, which costs about 5% of the macro's bandwidth (`doc/extraction.md`). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.7 mA rms error at tt (run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
 
 ## Sequencer
 
@@ -85,41 +112,58 @@ didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosi
 
 ## Layout
 
-![The four drawn leaves](doc/img/didt_core_layout.png)
+![The drawn macro](doc/img/didt_core_layout.png)
 
-`layout/didt_core.py` places the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1) in rows and wires them with straight Metal1 and Metal2. Every port is labelled on metal in the leaf's top cell. The matching that each block needs is drawn as follows:
+One KLayout script a block under `layout/` draws each leaf from the kit's SG13_dev PCells (nmos, pmos, rppd, ptap1, ntap1) with straight Metal1 and Metal2, on the helpers of `layout/primitives.py`, and labels every port on metal in the leaf's top cell. The matching that each block needs is drawn as follows:
 - The input pairs of both stages are interleaved two-finger units in one row, with a dummy at each end (stage 1 ABBA, stage 2 ABAB so that both outputs see the same drain area).
 - Every tail and follower load is a row of units of the unit diode's shape (5u/1u, one finger), interleaved between the sides, with dummies at the ends.
 - The loads and the degeneration resistor of each stage stand side by side in one orientation between two dummy resistors.
 - The beta multiplier is one row D XM2 XM2 XM1 XM2 XM2 D, so the 1:4 devices share a centroid, and the PMOS mirror units are one row in one NWell with XMPA and XMPB in the middle.
 - The follower pair sits side by side in one orientation with dummies, and the two PMOS headers share an NWell.
+- The clamp's short is drawn as two single-finger halves of each device with outp on the west strip of every half, so both outputs see the same junctions, and its two ties to vss mirror each other.
 
-didt_clamp stays a schematic, as do the kit's control buffers and the wires between the blocks in didt_core, whose loads remain estimates (cparasitic). A planted layout slip, a stage-2 input unit wired to the other side's load (`tests/faults/layout_stage2_finger_on_outp.patch`), is caught by the LVS of `signoff/didt_stage2.toml`.
+`layout/didt_core.py` places the five leaves and three sg13g2_buf_1 cells from the kit's standard-cell GDS and wires them with straight Metal3 and Metal4 over the leaves, reading every port from the leaves' labels. The signal row runs from the coil pins on the west edge through stage 1, stage 2, the followers and the clamp to the outputs on the east edge, and the reference sits under it. Each differential pair runs side by side with equal lengths and the same vias, the shorter wire taking a detour for the difference. nbias is one Metal3 trunk under the signal row, at least 1.8 um from any pair wire. vdd and vss are Metal5 bands that every block taps, with under 4 mV of drop at 2 mA by hand from the kit's sheet resistance. The outline is 133.85 × 60.88 um (8149 um2, within the 10,000 um2 of the plan).
+
+| Pin | Edge | Metal | Position (um) |
+|---|---|---|---|
+| vdd | west | Metal5 | y 51.34 to 58.34 and y 0 to 3.40 |
+| vss | west | Metal5 | y 21.44 to 30.44 |
+| coilp | west | Metal3 | y 48.94 |
+| coiln | west | Metal3 | y 47.44 |
+| outp | east | Metal3 | y 35.84 |
+| outn | east | Metal3 | y 37.34 |
+| en_bias | south | Metal3 | x 111.71 |
+| en_amp | south | Metal3 | x 113.63 |
+| clamp_n | south | Metal3 | x 115.55 |
+
+`make lef` writes the macro's abstract, `build/lef/didt_core.lef` (CLASS BLOCK, SIZE 133.850 BY 60.880, its nine pins and the obstructions of all other metal), with Magic's `lef write` from the GDS. signoff's lef check of `signoff/didt_core.toml` holds it to the layout.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for ngspice's d_cosim, synthesises it into `build/seq/didt_seq.spice`, draws the four leaves into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
-| `make test` | what CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make` | compiles the sequencer for ngspice's d_cosim, synthesises it into `build/seq/didt_seq.spice`, draws the leaves and the macro into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
+| `make test` | what CI runs: the unit tests and the wire budgets, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make seq-netlist` | synthesises the sequencer with the flow's synthesis step and writes its SPICE netlist on the kit's standard cells |
-| `make layout` | draws didt_bias, didt_stage1, didt_stage2 and didt_follower from the kit's PCells (`layout/didt_core.py`) |
+| `make layout` | draws didt_bias, didt_stage1, didt_stage2, didt_follower and didt_clamp from the kit's PCells, then the macro didt_core (`layout/`) |
+| `make lef` | writes the abstract of didt_core with Magic (`scripts/core_lef.tcl`) |
+| `make wire-budget` | extracts didt_core and its leaves and prints each budgeted net's top-level share (`scripts/wire_budget.py`), failing on a budget exceeded |
 | `make crossings` | runs the block benches and the main benches at the crossings of the operating range and writes `doc/crossings.md` (outside CI, about 4 minutes) |
-| `make extraction-table` | writes `doc/extraction.md`, schematic against extracted (outside CI, about 4 minutes) |
+| `make extraction-table` | writes `doc/extraction.md`, schematic, extracted leaves and extracted macro (outside CI, about 6 minutes) |
 | `make layout-png` | remakes `doc/img/didt_core_layout.png` with KLayout's renderer |
 | `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs, the model's row-start record among them |
 | `make model-sweep` | runs the `model` bench and the ac, noise and sens benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 3 minutes) |
 | `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity and function benches at tt and writes `doc/mismatch.md` (outside CI, about 45 minutes on 3 cores) |
 
-One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one leaf's drawn checks with `signoff run signoff/didt_stage1.toml --only drc,lvs,pex`. `make test` took 9 minutes on 8 cores in that run.
+One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one cell's drawn checks with `signoff run signoff/didt_core.toml --only drc,lvs,pex`.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn leaf runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off, and each of the five configurations ended in it in the run above. `make test` runs `signoff/didt.toml` first and the four configurations of the drawn leaves after it, so each verdict stands on the last line of its own run and the last line that CI prints is that of didt_stage2.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn cell runs DRC, LVS, extraction and the LEF check. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the six configurations of the drawn cells after it in the order of their names, so each verdict stands on the last line of its own run and the last signoff line that CI prints is that of didt_stage2, followed by the pending list.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
-- KLayout 0.30 to draw the leaves, and Magic and Netgen, which signoff runs for extraction and LVS.
+- KLayout 0.30 to draw the leaves and the macro, Magic for the macro's LEF, and Magic and Netgen, which signoff runs for extraction and LVS.
 - Yosys and OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform (`$FLOW_HOME`, `/opt/orfs/flow` when unset), and GNU time, which the flow uses.
 - Python 3 with pytest and numpy (the model and its bench), and matplotlib for `make plots` only.
 
@@ -130,13 +174,13 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and `didt_core.spice`, which holds the hierarchy and the control buffers |
-| `layout/` | `didt_core.py`, the KLayout script that draws the four leaves |
+| `layout/` | one KLayout script a drawn block, the shared drawing helpers (`primitives.py`) and the top level (`didt_core.py`) |
 | `rtl/` | the sequencer `didt_seq` in SystemVerilog |
 | `flow/` | the sequencer's OpenROAD flow design: `config.mk`, the SDC with the 100 MHz clock, and the flow's hooks |
 | `benches/` | the ngspice decks (the block benches stage1, stage2, follower and reference among them), the coil model, the sequencer's Icarus testbench, and the linearity fit |
 | `model/` | the model's equations (`didt_model.py`) and the decks of its block runs |
-| `scripts/` | the model's command bench and its sweep, the sequencer's command benches (`seq_sim`, `seq_flow`) and its netlist writer, the datasheet plots, the layout picture and the generators of `doc/crossings.md`, `doc/extraction.md` and `doc/mismatch.md` |
-| `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn leaf, the locked limits and the pending list |
+| `scripts/` | the model's command bench and its sweep, the sequencer's command benches (`seq_sim`, `seq_flow`) and its netlist writer, the macro's LEF script and wire-budget reader, the datasheet plots, the layout picture and the generators of `doc/crossings.md`, `doc/extraction.md` and `doc/mismatch.md` |
+| `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn cell, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which includes the sign-off configuration and is not run in CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, block notes, the design review and the notes on design failures |
