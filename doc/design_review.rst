@@ -21,7 +21,7 @@ Review of the plan
      - Stage 2 planned with A2 = 1.75 and D2 = 3 needs gm/Id of 18 or more at hot, low supply. That means input pairs of 150 to 490 um and 0.3 to 0.8 pF on the stage nodes, so the chain falls to 215 to 340 MHz.
      - breaks bandwidth
      - Gain split 2.4 × 1.55, D1 near 1 and D2 near 1.5, moderate inversion, and every node budgeted from the kit's capacitance per um.
-     - Row bandwidth of the ``ac`` bench at every corner, ss_hot_low (ss, 1.08 V, 105 C) among them, on the extracted leaves. ``make crossings`` runs it at the other crossings.
+     - Row bandwidth of the ``ac`` bench at every corner, ss_hot_low (ss, 1.08 V, 105 C) among them, on the extracted macro. ``make crossings`` runs it at the other crossings.
    * - DR-2
      - In power-down the clamp tied both outputs to vss while the follower gates sat at vdd through the stage-2 loads, so each follower conducted about 0.3 mA.
      - breaks pd_current
@@ -36,7 +36,7 @@ Review of the plan
      - A sequencer clocked at 100 MHz in power-down draws about 1 uA a flip-flop, and d_cosim draws no current, so the ``pd`` bench cannot see it.
      - breaks pd_current, hidden
      - Power-down current is stated with the clock stopped. The running-clock figure is a separate datasheet line.
-     - Row pd_current of the ``pd`` bench at ff_hot, which holds the sequencer's synthesised netlist on the kit's cell SPICE (0.86 uA of 1.31 uA). The ``pd_clock`` bench gives the datasheet line with the clock running, 26 uA, about 2 uA a flop.
+     - Row pd_current of the ``pd`` bench at ff_hot, which holds the sequencer's synthesised netlist on the kit's cell SPICE (0.86 uA of 1.31 uA). The ``pd_clock`` bench gives the datasheet line with the clock running, 28.3 uA with the kit cells extracted (26 uA as their plain SPICE), about 2 uA a flop.
    * - DR-5
      - A pd pulse shorter than a clock period, or one given with the clock stopped, cleared the outputs but not the slot counter, so ready could rise with the amplifier off.
      - latent
@@ -98,7 +98,7 @@ Later cases
    * - LF-1
      - A planted layout slip: one unit of the stage-2 input device XM1 has its drain via on the outp bus, the other side's load.
      - planted fault
-     - Caught by the drawn checks of the stage-2 configuration.
+     - Caught by the drawn checks of the stage-2 configuration. The patch moved with the stage-2 code to ``layout/didt_stage2.py`` (WR2-5) and is still caught (``signoff run signoff/didt_stage2.toml``, 2026-12-23).
      - ``[[fault]]`` of ``signoff/didt_stage2.toml``, fails = "lvs".
 
 Review of the work on the drawn core and the model
@@ -174,7 +174,7 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
      - Splitting the layout script moves the code that the stage-2 layout fault patches, so the patch no longer applies. A resistor slip drawn inside a leaf reaches both the model's block decks and the macro, so model_agreement cannot see it.
      - breaks the fault check
      - The stage-2 patch moved with its code to ``layout/didt_stage2.py``. The model fault became stage 1's degeneration at a quarter length, in schematic and layout alike (MF-2).
-     - LF-1 and MF-2 below.
+     - LF-1 above and MF-2 below.
    * - WR2-6
      - Once didt_core is drawn, the faults that patch only ``circuit/didt_core.spice`` change nothing that is simulated, so neither is caught and the fault check fails.
      - breaks the fault check
@@ -183,17 +183,17 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
    * - CF-1
      - A planted slip made in ``circuit/didt_core.spice`` and ``layout/didt_core.py`` alike: stage 2's inputs are crossed, so the sensitivity changes sign.
      - planted fault
-     - Caught by row sensitivity.
+     - Caught by row sensitivity: -2.92 mV/(mA/ns) at tt, and outside the window at all four corners (fault check of ``signoff run signoff/didt.toml --only faults``, 2026-12-23).
      - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:sensitivity".
    * - MF-2
      - A planted slip made in ``circuit/didt_stage1.spice`` and ``layout/didt_stage1.py`` alike: stage 1's degeneration resistor at a quarter of its length. The model, whose block decks read the same extracted leaf, predicts 3.95 mV/(mA/ns) (``signoff sim signoff/didt.toml model --corner tt`` on a patched copy).
      - planted fault
-     - Caught by row model_sensitivity (at most 3.75).
+     - Caught by row model_sensitivity (at most 3.75): 3.95 in the same fault check.
      - ``[[fault]]`` of ``signoff/didt.toml``, fails = "spec:model_sensitivity".
    * - LF-2
      - A planted slip in the top-level layout alone: stage 2's nbias tap is left off the trunk, so its tail gates float.
      - planted fault
-     - Caught by the macro's LVS, which finds one net more in the layout.
+     - Caught by the macro's LVS, which finds 46 nets in the layout against 45 in the schematic (``signoff run signoff/didt_core.toml``, 2026-12-23).
      - ``[[fault]]`` of ``signoff/didt_core.toml``, fails = "lvs".
    * - TL-1
      - The clamp as first drawn, with the schematic's 4u short, measured 1280 ohm from outp to outn at ss_cold against 600 ohm allowed, because the outputs sit near 0.4 V while clamped and the switches have little gate drive there.

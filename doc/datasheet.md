@@ -1,6 +1,6 @@
 # di/dt monitor datasheet
 
-The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 833 MHz (extracted leaves, sens and ac benches of the CI run named under Results), so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
+The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 841 MHz (extracted macro, sens and ac benches of the sign-off run named under Results), so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -15,7 +15,7 @@ The macro measures the slew of a supply current on chip, for the readout of a CM
   clk, rst_n, pd -> didt_seq -> en_bias, en_amp, clamp_n, ready
 ```
 
-The reference, both gain stages and the followers are drawn from the kit's PCells, and every figure of the transistors below is simulated on their extracted layouts (capacitance only). The output clamp, the kit's control buffers and the wires between the blocks stay schematic, with junction areas and estimated wire loads. The coil and the supply line are a lumped bench model outside the drawn core.
+The macro is drawn as one cell, didt_core: the reference, both gain stages, the followers and the output clamp from the kit's PCells, and three kit buffers on the control pins, wired by a top-level script. Every figure of the transistors below is simulated on the extraction of that cell (capacitance only). The coil and the supply line are a lumped bench model outside the drawn macro.
 
 ## Ports
 
@@ -23,7 +23,7 @@ The reference, both gain stages and the followers are drawn from the kit's PCell
 |---|---|---|---|
 | vdd, vss | didt_core | supply | analog supply, 1.08 to 1.32 V |
 | coilp, coiln | didt_core | input | pickup coil ends, biased to vcm through 24 kohm each while the amplifier is on |
-| outp, outn | didt_core | output | differential output, 300 fF on each, common mode about 0.42 V at tt (function bench of the CI run, extracted leaves) |
+| outp, outn | didt_core | output | differential output, 300 fF on each, common mode 0.42 V at tt (power bench of the sign-off run, extracted macro) |
 | en_bias | didt_core | input | starts the reference (high) |
 | en_amp | didt_core | input | starts the stages and followers (high) and releases the tie of the outputs to vss |
 | clamp_n | didt_core | input | shorts outp to outn while low |
@@ -32,6 +32,22 @@ The reference, both gain stages and the followers are drawn from the kit's PCell
 | rst_n | didt_seq | input | holds the power-down state while low |
 | pd | didt_seq | input | power-down (high), taken asynchronously |
 | ready | didt_seq | output | the output is valid (high) |
+
+## Outline and pins
+
+didt_core is 133.85 × 60.88 um (8149 um2). The signal row runs from the coil pins on the west edge to the outputs on the east edge, the reference lies under it, and the control pins enter on the south edge through the kit buffers. vdd and vss are Metal5 bands across the macro, and every pin is labelled on metal at the edge.
+
+| Pin | Edge | Metal | Position (um) |
+|---|---|---|---|
+| vdd | west | Metal5 | y 51.34 to 58.34 and y 0 to 3.40 |
+| vss | west | Metal5 | y 21.44 to 30.44 |
+| coilp, coiln | west | Metal3 | y 48.94, 47.44 |
+| outp, outn | east | Metal3 | y 35.84, 37.34 |
+| en_bias, en_amp, clamp_n | south | Metal3 | x 111.71, 113.63, 115.55 |
+
+The abstract, `build/lef/didt_core.lef`, is written by `make lef` with Magic from the GDS (CLASS BLOCK, the nine pins and the obstructions of all other metal). The top-level wires add at most 4.8 fF to a signal net and 12.2 fF to nbias (`make wire-budget`, README).
+
+![layout](img/didt_core_layout.png)
 
 ## Operating conditions
 
@@ -53,45 +69,45 @@ pd enters power-down asynchronously with no clock needed. It clears the four out
 | en_bias rises | 20 to 30 ns |
 | en_amp rises | 320 ns later |
 | clamp_n rises | 250 ns later |
-| ready rises | 100 ns later, 692 ns in all (function bench of the CI run, extracted leaves, every corner) |
+| ready rises | 100 ns later, 692 ns in all (function bench of the sign-off run, extracted macro, every corner) |
 
-The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row bias_startup of the CI run, extracted leaves). The output stands at its final quiescent level well before the 1 us mark at every corner, with mismatch too (rows wake_settle and wake_settle_mismatch of the same run).
+The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row bias_startup of the sign-off run, extracted reference). The output stands at its final quiescent level well before the 1 us mark at every corner, with mismatch too (rows wake_settle and wake_settle_mismatch of the same run).
 
 ![wake-up](img/didt_wake_up.png)
 
 ## Results
 
-Every row of the specification, with the project's own rows marked. The figures come from `signoff run signoff/didt.toml`, as `make test` runs it in a clean clone (CI run of 2026-12-23), which ended in SIGNOFF PASS. The model, flow and power-down rows were also run on their own with the `signoff sim` commands named beside them, with the same figures. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23, `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner. Every row was met, and signoff labels each one "met", with no block on the schematic. Mismatch rows take 10 fixed-seed samples at each corner that they name.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source and run |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|
-| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | extracted, CI |
-| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted, CI |
-| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted, CI |
-| wake_settle_mismatch (project) | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted, CI, worst of 10 samples |
-| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | extracted, CI |
-| sensitivity, ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted, CI |
-| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | 2.83 to 2.99 | | | | extracted, CI, 10 samples |
-| sensitivity_mismatch_extremes (project) | 2.25 to 3.75 mV/(mA/ns) | | 2.63 to 2.88 | 2.84 to 2.94 | 2.44 to 2.55 | extracted, CI, 10 samples |
-| bandwidth | at least 300 MHz | 833 | 697 | 982 | 701 | extracted, CI |
-| coil_resonance | at least 1.5 GHz | 2.41 | 2.54 | 2.27 | 2.48 | extracted, CI |
-| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 0.99 | 0.35 | 0.52 | extracted, CI |
-| nonlinearity_mismatch | at most 2% of full scale | 0.37 to 0.52 | | | | extracted, CI, 10 samples |
-| nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 0.96 to 1.45 | 0.37 to 0.49 | 0.53 to 0.81 | extracted, CI, 10 samples |
-| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | extracted, CI |
-| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted, CI |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted core, synthesised sequencer on the kit's cell SPICE, CI and `signoff sim signoff/didt.toml pd --corner ff_hot` |
-| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted, CI |
-| bias_startup | at most 300 ns | 115 | 205 | 93 | 187 | extracted, CI |
-| model_agreement, model against transistors | at most 5% | 0.26 | | | | model and extracted, CI and `signoff sim signoff/didt.toml model --corner tt` |
-| model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model, CI and the same `signoff sim` run |
-| seq_bench, failures | 0 | 0 | | | | Icarus, CI |
-| seq_reset, unknown outputs | 0 | 0 | | | | Icarus, CI |
-| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.73 | | | | OpenROAD flow, CI and `signoff sim signoff/didt.toml seq_flow` |
-| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.095 | | | | OpenROAD flow, CI |
-| seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow, CI |
-| supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.2 to 61.5 | | | | extracted, CI, 10 samples |
-| current_rebuild (stretch) | at most 5 mA rms | 3.79 | | | | model, CI |
+| function_tt, sensitivity of the macro woken by its sequencer | 2.25 to 3.75 mV/(mA/ns) | 2.92 | | | | extracted macro |
+| function | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted macro |
+| wake_settle, 1 us after enable | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted macro |
+| wake_settle_mismatch (project) | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted macro, worst of 10 samples |
+| ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | extracted macro |
+| sensitivity, ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted macro |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | 2.88 to 2.96 | | | | extracted macro, 10 samples |
+| sensitivity_mismatch_extremes (project) | 2.25 to 3.75 mV/(mA/ns) | | 2.70 to 2.81 | 2.87 to 2.93 | 2.48 to 2.54 | extracted macro, 10 samples |
+| bandwidth | at least 300 MHz | 841 | 708 | 984 | 711 | extracted macro |
+| coil_resonance | at least 1.5 GHz | 2.42 | 2.55 | 2.27 | 2.48 | extracted macro |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.52 | extracted macro |
+| nonlinearity_mismatch | at most 2% of full scale | 0.40 to 0.49 | | | | extracted macro, 10 samples |
+| nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 1.05 to 1.26 | 0.37 to 0.46 | 0.52 to 0.71 | extracted macro, 10 samples |
+| noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | extracted macro |
+| active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted macro |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted macro, synthesised sequencer on the kit's extracted cells |
+| bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted macro |
+| bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | extracted reference |
+| model_agreement, model against transistors | at most 5% | 0.26 | | | | model against the extracted macro |
+| model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model from block runs of the extracted leaves |
+| seq_bench, failures | 0 | 0 | | | | Icarus |
+| seq_reset, unknown outputs | 0 | 0 | | | | Icarus |
+| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.75 | | | | OpenROAD flow |
+| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.142 | | | | OpenROAD flow, 8 ps short of the flow's 0.15 ns repair margin |
+| seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.5 to 63.2 | | | | extracted macro, 10 samples |
+| current_rebuild (stretch) | at most 5 mA rms | 3.68 | | | | model |
 
 Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
 
@@ -101,15 +117,15 @@ The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sig
 
 | Case | vdd | vdd_dig | Total | Run |
 |---|---|---|---|---|
-| Active, tt, 1.2 V, 27 C | 1.63 mA | | 1.95 mW | extracted, power bench of the CI run |
-| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.45 uA | 0.86 uA | 1.31 uA | extracted core and synthesised sequencer, pd bench of the CI run and `signoff sim signoff/didt.toml pd --corner ff_hot` |
-| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.45 uA | 25.5 uA | 26.0 uA | extracted core and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` (not run in CI) |
+| Active, tt, 1.2 V, 27 C | 1.62 mA | | 1.95 mW | extracted macro, power bench of the sign-off run |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.46 uA | 0.86 uA | 1.31 uA | extracted macro and synthesised sequencer, pd bench of the sign-off run and `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.46 uA | 27.8 uA | 28.3 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` (not run in CI) |
 
-In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 47 cells with 13 flops) on the kit's standard-cell SPICE, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. The flops' clock pins then draw about 2 uA each, so a system that leaves the clock running in power-down must budget 26 uA. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
+In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 47 cells with 13 flops) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. The flops' clock pins then draw about 2 uA each, so a system that leaves the clock running in power-down must budget 28 uA. The same bench read 26.0 uA with the cells as their plain SPICE, before their layout capacitance was extracted. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
 
 ## Curves
 
-Every curve comes from `make plots`, which runs each bench through `signoff sim` on the extracted leaves, with didt_clamp, the control buffers and the wiring of didt_core from the schematic. The footer of each picture names its bench and corner.
+Every curve comes from `make plots`, which runs each bench through `signoff sim` on the extracted macro. The footer of each picture names its bench and corner.
 
 The di/dt response relative to its value at 10 MHz, at tt, ss_cold and ff_hot (ac bench):
 
@@ -126,10 +142,6 @@ The differential output noise density at tt and 105 C, the temperature at which 
 The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. In the model the rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error (row current_rebuild of the CI run).
 
 ![row start](img/didt_row_start.png)
-
-The drawn core, from `make layout-png`:
-
-![layout](img/didt_core_layout.png)
 
 ## Model
 
@@ -167,4 +179,4 @@ The model's gains agree with the block runs within 0.1%, because every term of t
 
 ## Sequencer
 
-didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops (synthesis report of the seq_flow bench), on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. In the seq_flow bench of the CI run the worst setup slack, 3.73 ns, is on that bound, and the worst hold slack, 0.095 ns, is at the fast library.
+didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops (synthesis report of the seq_flow bench), on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. In the seq_flow bench of the sign-off run the worst setup slack, 3.75 ns, is on that bound, and the worst hold slack, 0.142 ns, is at the fast library. The flow repairs hold to a margin of 0.15 ns, and detailed routing leaves the worst path 8 ps short of that margin. With the flow's earlier margin of 0.1 ns the final hold slack was 0.095 ns, below that margin, so the margin was raised.
