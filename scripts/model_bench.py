@@ -13,9 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import didt_model  # noqa: E402
+import wire_budget  # noqa: E402
 from didt_model import Follower, Model, ModelError, Stage  # noqa: E402
 
 COIL = ROOT / "benches" / "coil.spice"
+CORE = ROOT / "circuit" / "didt_core.spice"
+CHAIN_NETS = ("coilp", "coiln", "s1p", "s1n", "s2p", "s2n", "outp", "outn", "nbias", "vcm")
 SENS_DECK = ROOT / "benches" / "sens.sp"
 BLOCK_AC = ROOT / "model" / "block_ac.sp"
 BLOCK_OFFSET = ROOT / "model" / "block_offset.sp"
@@ -200,6 +203,21 @@ def sum_probes(table, values):
 
 
 # DECKS
+def wire_loads(netlist):
+    """The top level's own capacitance on each net of the leaf chain, from the drawn macro's extraction, as lines.
+    Coupling between two chain nets is taken to ground."""
+    try:
+        shares = wire_budget.shares_in(netlist, CORE, CHAIN_NETS)
+    except wire_budget.NetlistError as error:
+        raise BenchError(f"top-level wiring: {error}") from None
+    lines = []
+    for net, value in shares.items():
+        if value < 0:
+            raise BenchError(f"top-level wiring: {net} holds {value:.3g} fF less than its leaves")
+        lines.append(f"XWIRE_{net} {net} 0 cparasitic c={value:.4g}f")
+    return lines
+
+
 def header_variant(header, temp=None, seed=None):
     """The header at another temperature, or with the kit's mismatch sections and a seed."""
     if temp is not None:
@@ -353,15 +371,16 @@ def stage_offsets(levels, nominal, gains):
 
 def write_decks(folder, header, netlist, temp):
     table = probes(netlist.read_text())
+    wires = wire_loads(netlist)
     lines = probe_lines(table)
-    decks = {"block": write_deck(folder / "block", BLOCK_AC, header, netlist, probe_text=lines)}
+    decks = {"block": write_deck(folder / "block", BLOCK_AC, header, netlist, wires, probe_text=lines)}
     if temp != NOISE_TEMP:
         decks["block_hot"] = write_deck(folder / "block_hot", BLOCK_AC, header_variant(header, temp=NOISE_TEMP),
-                                        netlist, probe_text=lines)
+                                        netlist, wires, probe_text=lines)
     unit_lines = probe_lines({"bias.unit": table["bias.unit"]})
     for seed in OFFSET_SEEDS:
         decks[f"offset_{seed}"] = write_deck(folder / f"offset_{seed}", BLOCK_OFFSET, header_variant(header, seed=seed),
-                                             netlist, probe_text=unit_lines)
+                                             netlist, wires, probe_text=unit_lines)
     decks["macro"] = write_deck(folder / "macro", SENS_DECK, header, netlist)
     return table, decks
 

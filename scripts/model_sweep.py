@@ -124,9 +124,10 @@ def write_page(results, started, out):
         "finger, the AC response of each stage with its next stage as its load, the stage-1 input admittance, .noise "
         "at 105 C and eight fixed-seed DC mismatch samples. The gains are the model's equations on gm, gmb, gds and "
         "the rppd resistances, and the block columns are the same chain's AC ratios. The whole-macro figures come "
-        "from the benches named in the last column, at the same corner. didt_bias, didt_stage1, didt_stage2 and "
-        "didt_follower are their extracted layouts (capacitance only), and didt_clamp, the kit's control buffers "
-        "and the wires between blocks are schematics in every run.",
+        "from the benches named in the last column, at the same corner. Every drawn cell is its extracted layout "
+        "(capacitance only). The benches of the whole macro simulate the extraction of didt_core, and the block "
+        "runs wire the extracted leaves with the top level's own capacitance on each net, read from that "
+        "extraction.",
         "",
         "An offset sigma from eight or ten samples is known to about 25%, so the two offset columns agree only "
         "within that.",

@@ -93,17 +93,14 @@ def joined_ports(hierarchy, top, leaves):
     return joins
 
 
-def shares(macro, hierarchy, leaf_dir, top="didt_core"):
-    """Macro net capacitance, the leaves' own on the ports it joins, and the difference, in fF."""
-    _, _, macro_caps = read_subckt(macro, top)
-    leaves = {cell: read_subckt(Path(leaf_dir) / f"{cell}.spice", cell) for cell in LEAVES}
-    joins = joined_ports(hierarchy, top, leaves)
-    rows = []
-    for net, budget in BUDGETS.items():
+def split(macro_caps, leaves, joins, nets, where):
+    """For each net: the macro's capacitance, the leaves' own on the ports it joins, and the difference, in fF."""
+    rows = {}
+    for net in nets:
         if net not in macro_caps:
-            raise NetlistError(f"{macro}: net {net} carries no capacitance")
+            raise NetlistError(f"{where}: net {net} carries no capacitance")
         if net not in joins:
-            raise NetlistError(f"{hierarchy}: net {net} joins no drawn leaf")
+            raise NetlistError(f"net {net} joins no drawn leaf")
         total = macro_caps[net] * 1e15
         own = 0.0
         for cell, port in joins[net]:
@@ -111,8 +108,24 @@ def shares(macro, hierarchy, leaf_dir, top="didt_core"):
             if port not in caps:
                 raise NetlistError(f"{cell}: port {port} carries no capacitance")
             own += caps[port] * 1e15
-        rows.append((net, total, own, total - own, budget))
+        rows[net] = (total, own, total - own)
     return rows
+
+
+def shares(macro, hierarchy, leaf_dir, top="didt_core"):
+    """Budget rows from the macro's extracted netlist and one extracted netlist a leaf."""
+    _, _, macro_caps = read_subckt(macro, top)
+    leaves = {cell: read_subckt(Path(leaf_dir) / f"{cell}.spice", cell) for cell in LEAVES}
+    rows = split(macro_caps, leaves, joined_ports(hierarchy, top, leaves), BUDGETS, macro)
+    return [(net, *rows[net], budget) for net, budget in BUDGETS.items()]
+
+
+def shares_in(netlist, hierarchy, nets, top="didt_core"):
+    """Top-level share in fF of each net, from one netlist that holds the macro and its leaves."""
+    _, _, macro_caps = read_subckt(netlist, top)
+    leaves = {cell: read_subckt(netlist, cell) for cell in LEAVES}
+    rows = split(macro_caps, leaves, joined_ports(hierarchy, top, leaves), nets, netlist)
+    return {net: row[2] for net, row in rows.items()}
 
 
 def main(argv=None):

@@ -474,3 +474,28 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() != 0
     assert "=" not in capsys.readouterr().out
+
+
+# TOP-LEVEL WIRING IN THE BLOCK DECKS
+def cells_netlist(tmp_path, macro="didt_core.spice"):
+    folder = CASES / "wire_budget"
+    names = [macro] + [f"{cell}.spice" for cell in ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower",
+                                                   "didt_clamp")]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((folder / name).read_text() for name in names))
+    return path
+
+
+def test_wire_loads_take_the_top_level_share(tmp_path):
+    lines = model_bench.wire_loads(cells_netlist(tmp_path))
+    assert "XWIRE_coilp coilp 0 cparasitic c=2f" in lines
+    assert "XWIRE_s2n s2n 0 cparasitic c=7.5f" in lines
+    assert "XWIRE_nbias nbias 0 cparasitic c=25f" in lines
+    assert "XWIRE_vcm vcm 0 cparasitic c=2f" in lines
+
+
+def test_wire_loads_without_the_macro_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "wire_budget" / "didt_stage1.spice").read_text())
+    with pytest.raises(BenchError, match="top-level wiring"):
+        model_bench.wire_loads(path)

@@ -82,3 +82,23 @@ def test_subckt_without_ends_fails(tmp_path):
     cut.write_text("\n".join(open(case("didt_core.spice")).read().splitlines()[:-1]) + "\n")
     with pytest.raises(wire_budget.NetlistError, match="no .ends"):
         wire_budget.shares(str(cut), HIERARCHY, CASES)
+
+
+# ONE NETLIST FOR THE MACRO AND ITS LEAVES
+def combined(tmp_path, macro="didt_core.spice"):
+    path = tmp_path / "cells.spice"
+    names = [macro] + [f"{cell}.spice" for cell in wire_budget.LEAVES]
+    path.write_text("\n".join(open(case(name)).read() for name in names))
+    return str(path)
+
+
+def test_shares_in_one_netlist(tmp_path):
+    shares = wire_budget.shares_in(combined(tmp_path), HIERARCHY, ("coilp", "s2n", "nbias"))
+    assert shares == pytest.approx({"coilp": 2.0, "s2n": 7.5, "nbias": 25.0})
+
+
+def test_shares_in_one_netlist_without_a_leaf_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(open(case("didt_core.spice")).read() + open(case("didt_stage1.spice")).read())
+    with pytest.raises(wire_budget.NetlistError, match="didt_bias"):
+        wire_budget.shares_in(str(path), HIERARCHY, ("coilp",))

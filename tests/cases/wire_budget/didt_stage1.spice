@@ -6,4 +6,5 @@ Cw1 inn vss 1.55e-14
 Cw2 outp vss 1.0e-14
 Cw3 outn vss 1.1e-14
 Cw4 nbias vss 3.1e-14
+Cw5 vcm vss 1.8e-14
 .ends didt_stage1

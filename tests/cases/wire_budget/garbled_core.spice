@@ -13,4 +13,5 @@ Cw8 outp vss 2.1x-14
 Cw9 outn vss
 + 2.2e-14
 Cw10 nbias vss 1.1e-13
+Cw11 vcm vss 2.5e-14
 .ends didt_core

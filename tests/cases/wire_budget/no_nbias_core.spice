@@ -12,4 +12,5 @@ Cw7 s2n vss 1.4e-14
 Cw8 outp vss 2.1e-14
 Cw9 outn vss
 + 2.2e-14
+Cw11 vcm vss 2.5e-14
 .ends didt_core

@@ -104,7 +104,7 @@ The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing,
 
 `model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
 
-The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks carry no top-level wiring, which costs about 5% of the macro's bandwidth (`doc/extraction.md`). The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.7 mA rms error at tt (run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks add the top level's own capacitance on each net of the chain, read from the drawn macro's extraction in the same netlist as in `make wire-budget`. The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.7 mA rms error at tt (run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
 
 ## Sequencer
 

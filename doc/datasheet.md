@@ -145,7 +145,7 @@ The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns
 
 ## Model
 
-`model/didt_model.py` is a small-signal model of the chain. The `model` bench takes all of its parameters at its corner from block runs of the extracted leaves, wired directly to each other and not through didt_core. The same command then runs the sens deck through didt_core on the same netlists and prints the model's error against it.
+`model/didt_model.py` is a small-signal model of the chain. The `model` bench takes all of its parameters at its corner from block runs of the extracted leaves, wired directly to each other and not through didt_core, with the top level's own capacitance on each net read from the drawn macro's extraction. The same command then runs the sens deck through the drawn didt_core on the same netlists and prints the model's error against it.
 
 The model is built from these equations:
 - Coil: M = K·√(L1·L2), open-circuit voltage s·M·i, loaded by the stage-1 input (R_in in parallel with C_in) through R2 and L2.
