@@ -48,9 +48,9 @@ The figures below come from one sign-off run of `signoff/didt.toml` in the work 
 | seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.75, 0.142 | | | | | met, OpenROAD flow |
 | seq_route, detailed-route violations | 0 | 0 | | | | | met, OpenROAD flow |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.5 to 63.2 at tt | met |
-| current_rebuild (stretch) | at most 5 mA rms | 3.68 | | | | | met, model |
+| current_rebuild (stretch) | at most 5 mA rms | 3.77 | | | | | met, model (`make model-sweep`) |
 
-The same run caught all three planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95) and the slot counter left running in power-down (seq_bench, 70 failures).
+The model's block decks gained the top level's own wiring after that run, and the model rows were run again by `make model-sweep` (`doc/model.md`, same day): model_agreement and model_sensitivity kept their figures, and current_rebuild moved from 3.68 to 3.77 mA rms, the figure given. The same sign-off run caught all three planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95) and the slot counter left running in power-down (seq_bench, 70 failures).
 
 The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
@@ -104,7 +104,7 @@ The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing,
 
 `model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
 
-The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks add the top level's own capacitance on each net of the chain, read from the drawn macro's extraction in the same netlist as in `make wire-budget`. The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.7 mA rms error at tt (run above) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks add the top level's own capacitance on each net of the chain, read from the drawn macro's extraction in the same netlist as in `make wire-budget`. The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt (`doc/model.md`) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
 
 ## Sequencer
 

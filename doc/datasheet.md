@@ -77,7 +77,7 @@ The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row
 
 ## Results
 
-Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23, `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner. Every row was met, and signoff labels each one "met", with no block on the schematic. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23, `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner. Every row was met, and signoff labels each one "met", with no block on the schematic. The model's block decks gained the top level's own wiring after that run, so the current_rebuild figure comes from the model bench of `make model-sweep` (`doc/model.md`), in which model_agreement and model_sensitivity kept their figures. Mismatch rows take 10 fixed-seed samples at each corner that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Every row of the specification, with the project's own rows marked. The figures 
 | seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.142 | | | | OpenROAD flow, 8 ps short of the flow's 0.15 ns repair margin |
 | seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.5 to 63.2 | | | | extracted macro, 10 samples |
-| current_rebuild (stretch) | at most 5 mA rms | 3.68 | | | | model |
+| current_rebuild (stretch) | at most 5 mA rms | 3.77 | | | | model, `make model-sweep` |
 
 Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
 
@@ -139,7 +139,7 @@ The differential output noise density at tt and 105 C, the temperature at which 
 
 ![output noise](img/didt_noise.png)
 
-The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. In the model the rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error (row current_rebuild of the CI run).
+The response to the row-start pattern, 100 mA steps with 2 ns edges every 500 ns, with the current rebuilt from the model's output beside the line current (model bench at tt, noise drawn at 105 C). The lower panel shows the first step, with the 50 ns window over which the error is taken shaded. In the model the rebuilt current trails the line by about 0.4 ns through each edge, which is most of its 3.8 mA rms error (`make model-sweep` at tt).
 
 ![row start](img/didt_row_start.png)
 
@@ -170,12 +170,12 @@ Parameters and agreement at each corner, from `make model-sweep` (`doc/model.md`
 | Gains A1, A2, Af | 2.448, 1.537, 0.847 | 2.359, 1.498, 0.852 | 2.440, 1.540, 0.843 |
 | Sensitivity, model (transistors), mV/(mA/ns) | 2.928 (2.921) | 2.769 (2.757) | 2.907 (2.900) |
 | Sensitivity error | 0.26% | 0.43% | 0.25% |
-| Bandwidth, model (ac bench), MHz | 819 (833) | 663 (697) | 1045 (982) |
+| Bandwidth, model (ac bench), MHz | 829 (841) | 671 (708) | 1058 (984) |
 | Output noise at 105 C, model (noise bench), mV rms | 0.368 (0.363) | 0.363 (0.359) | 0.368 (0.363) |
 | Output offset sigma, model, mV | 6.7 | 6.2 | 7.2 |
-| Rebuilt current error, mA rms | 3.79 | 4.26 | 3.47 |
+| Rebuilt current error, mA rms | 3.77 | 4.22 | 3.45 |
 
-The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 7%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 6.5 mV from the 100 samples of `doc/mismatch.md`.
+The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 8%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 6.5 mV from the 100 samples of `doc/mismatch.md`.
 
 ## Sequencer
 
