@@ -58,7 +58,7 @@ Nonlinearity is given against one side of the fitted range (the fitted output at
 
 ### Drawn cells
 
-Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. `signoff run` of each of the six configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
+Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. The benches' control drivers are the kit's buffer layout extracted in every configuration. `signoff run` of each of the six configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
