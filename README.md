@@ -96,7 +96,7 @@ Each is made by its own make target outside CI and names its runs:
 - `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, on the schematic, with the leaves extracted in the core's schematic, and with the whole macro extracted (`make extraction-table`). Against the schematic, the drawn macro loses about 20% of bandwidth and 3 to 7% of coil resonance, and the other figures move by 2.1% or less but nonlinearity at ss_hot_low (-8%).
 - `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
 - `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes).
-- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes).
+- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes on 3 cores). Every sample meets its row, and the untrimmed output offset has a sigma of 5.6 mV.
 
 The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 

@@ -111,7 +111,7 @@ Every row of the specification, with the project's own rows marked. The figures 
 
 Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
 
-The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 6.5 mV and a worst sample of −20 mV (`doc/mismatch.md`, `make mismatch`). No row limits it. Over the same samples the sensitivity has a mean of 2.92 mV/(mA/ns), a sigma of 0.045 and a lowest sample of 2.83, and the nonlinearity stays below 0.60%.
+The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 5.6 mV and a worst sample of +15.7 mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The same seeds gave 6.5 mV before the macro was drawn, because in the flat extraction each seed's draws fall on other devices, so the two are separate estimates of one spread. Over the same samples the sensitivity has a mean of 2.91 mV/(mA/ns), a sigma of 0.044 and a lowest sample of 2.81, and the nonlinearity stays below 0.58%.
 
 ## Power
 
@@ -175,7 +175,7 @@ Parameters and agreement at each corner, from `make model-sweep` (`doc/model.md`
 | Output offset sigma, model, mV | 6.7 | 6.2 | 7.2 |
 | Rebuilt current error, mA rms | 3.77 | 4.22 | 3.45 |
 
-The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 8%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 6.5 mV from the 100 samples of `doc/mismatch.md`.
+The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 8%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 5.6 mV from the 100 samples of `doc/mismatch.md`.
 
 ## Sequencer
 

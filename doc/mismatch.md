@@ -4,7 +4,7 @@
 
 We run 100 fixed-seed mismatch samples of the sensitivity, linearity and function benches at tt.
 Sample N is simulated with ngspice's seed N and the kit's mismatch model sections.
-The netlist is that of the sign-off runs (extracted leaves, didt_clamp and core wiring from the schematic).
+The netlist is that of the sign-off runs (extracted layouts of every drawn cell).
 Sigma is the sample standard deviation.
 Worst is the sample nearest its limit, or the largest in magnitude where no row holds the figure.
 The nominal value is the same bench without mismatch.
@@ -12,12 +12,12 @@ The nominal value is the same bench without mismatch.
 The samples come from this run:
 
 ```
-signoff sim signoff/didt.toml sens linearity function --corner tt --samples 100 --out build/signoff/plots_work/mismatch -j 3
+signoff sim signoff/didt.toml sens linearity function --corner tt --samples 100 --out build/signoff/mismatch -j 3
 ```
 
 | Figure | What | Limit (row) | Nominal | Mean | Sigma | Worst (sample) | Outside limit | Without value | Run folders |
 |---|---|---|---|---|---|---|---|---|---|
-| sens.mv_per_ma_ns | sensitivity on ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) (sensitivity_mismatch) | 2.921 | 2.9222 | 0.045382 | 2.8267 (96) | 0 | 0 | build/signoff/plots_work/mismatch/spec/sens/tt_sample_N |
-| linearity.nl_pct_fs | nonlinearity over ±60 mA/ns | at most 2 % of full scale (nonlinearity_mismatch) | 0.3858 | 0.43464 | 0.042525 | 0.5936 (100) | 0 | 0 | build/signoff/plots_work/mismatch/spec/linearity/tt_sample_N |
-| function.settle_mv | wake-up settling 1 us after enable | at most 5 mV (wake_settle_mismatch) | 1.138e-10 | 0 | 0 | 0 (1) | 0 | 0 | build/signoff/plots_work/mismatch/spec/function/tt_sample_N |
-| function.final_offset_mv | differential output before the ramps, signed | none, no row holds it | -2.9821e-10 | 0.21315 | 6.4609 | -19.995 (100) | 0 | 0 | build/signoff/plots_work/mismatch/spec/function/tt_sample_N |
+| sens.mv_per_ma_ns | sensitivity on ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) (sensitivity_mismatch) | 2.921 | 2.9098 | 0.044331 | 2.813 (14) | 0 | 0 | build/signoff/mismatch/spec/sens/tt_sample_N |
+| linearity.nl_pct_fs | nonlinearity over ±60 mA/ns | at most 2 % of full scale (nonlinearity_mismatch) | 0.3866 | 0.43404 | 0.038624 | 0.5713 (58) | 0 | 0 | build/signoff/mismatch/spec/linearity/tt_sample_N |
+| function.settle_mv | wake-up settling 1 us after enable | at most 5 mV (wake_settle_mismatch) | 3.993e-10 | 1e-09 | 1e-08 | 1e-07 (34) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
+| function.final_offset_mv | differential output before the ramps, signed | none, no row holds it | 1.0246e-10 | -0.34278 | 5.6095 | 15.716 (58) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
