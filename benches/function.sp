@@ -31,7 +31,7 @@ ILOAD line_out 0 PWL(0 0.1 5120n 0.1 5120.2n 0.102 5128n 0.258 5128.2n 0.260 514
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0 didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 

@@ -3,3 +3,4 @@
 .include $ROOT/circuit/didt_stage2.spice
 .include $ROOT/circuit/didt_follower.spice
 .include $ROOT/circuit/didt_clamp.spice
+.include $ROOT/circuit/didt_trim.spice

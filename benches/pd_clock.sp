@@ -28,7 +28,7 @@ ILOAD line_out 0 0.1
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n vbench vbench vbench vbench vbench vbench vbench didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 
