@@ -345,15 +345,15 @@ def down_and_across(start, track, end):
 
 into_p, into_n = "inp", "inn"
 low = snap(max(stage2.at("inp").y, stage2.at("inn").y) + 2.75)
-high = low + PAIR_PITCH
+high = low + 2 * PAIR_PITCH
 s1p = down_and_across(stage1.at("outp"), low, stage2.at(into_p))
 s1n = down_and_across(stage1.at("outn"), high, stage2.at(into_n))
 s1p = detour(s1p, length(s1n) - length(s1p), stage1.at("outn").x + 8.0, 2.0, -1)
 for points, start, into in (s1p, "outp", into_p), (s1n, "outn", into_n):
-    route(points[:-1])
-    path("m4", points[-2:], SIGNAL_WIDTH)
+    route(points[:2])
+    path("m4", points[1:], SIGNAL_WIDTH)
     land(stage1, start, "m3")
-    stack(*points[-2], "m3", "m4", on_leaf=False)
+    stack(*points[1], "m3", "m4", on_leaf=False)
     land(stage2, into, "m4")
 
 # stage 2 to the followers

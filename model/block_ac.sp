@@ -2,6 +2,15 @@ Leaf chain for the model: operating point, stage responses, input admittance and
 .include $ROOT/benches/coil.spice
 .include $ROOT/model/leaf_chain.spice
 
+* TRIM AT CODE 0
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VT4 trim4 0 0
+VT5 trim5 0 0
+VT6 trim6 0 0
+
 * KLU gives wrong noise, so the sparse solver is used for the whole deck.
 .options sparse
 .control

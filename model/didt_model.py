@@ -53,6 +53,19 @@ over a band are
 
     (12) e_out(f) = i_n(f) * |H(j * 2 * pi * f)|,   v_n^2 = integral of e_out^2 df
 
+Offset trim (di/dt monitor architecture, Offset trim). The DAC sinks n units of current I_u from one stage-1
+output, chosen by the sign. Each side of stage 1 is a degenerated common-source stage, so its output node has
+the load in parallel with the pair's drain resistance raised by the degeneration, and the differential step at
+the output is
+
+    (14) R_1 = RL || (r_o * (1 + (gm + gmb) * Rs) + Rs),   r_o = 1 / gds
+    (15) dV = I_u * R_1 * A2 * Af                                         (output volts per code)
+
+I_u is the mean unit current at full code, read at the unit devices of the DAC. Binary weights of unit devices
+give 63 steps a side, and the search ends on the nearer of the two codes about zero, so
+
+    (16) range = 2 * 63 * dV,   |residual| <= dV / 2
+
 Rebuilt current (the specification's stretch row). The line carries six alternating 100 mA steps with 2 ns
 edges every 500 ns. Its output through (9), plus noise drawn from (12) at 105 C and one draw of the offset of
 (11), is integrated. The output is averaged over the 200 ns before each step k to give v_k, and the integral
@@ -83,6 +96,9 @@ LINE_BASE = 0.100
 REFERENCE_WINDOW = 200e-9
 ERROR_WINDOW = 50e-9
 SAMPLE_TIME = 50e-12
+
+# OFFSET TRIM
+TRIM_CODES = 63
 
 
 class ModelError(Exception):
@@ -163,6 +179,14 @@ class Stage:
     def node_capacitance(self):
         return 1 / (2 * math.pi * self.bandwidth * self.load)
 
+    @property
+    def output_resistance(self):
+        if self.gds == 0:
+            return self.load
+        source = self.source_resistance
+        drain = (1 + (self.gm + self.gmb) * source) / self.gds + source
+        return self.load * drain / (self.load + drain)  # (14)
+
 
 @dataclass(frozen=True)
 class Follower:
@@ -234,6 +258,13 @@ class Model:
         """Output sigma from the input-referred sigma of each stage."""
         inner = sigma_stage2 ** 2 + (self.stage1.gain * sigma_stage1) ** 2
         return self.follower.gain * math.sqrt(sigma_follower ** 2 + self.stage2.gain ** 2 * inner)  # (11)
+
+    def trim_step(self, unit_current):
+        """Output volts per code of the offset trim."""
+        return unit_current * self.stage1.output_resistance * self.stage2.gain * self.follower.gain  # (15)
+
+    def trim_range(self, unit_current, codes=TRIM_CODES):
+        return 2 * codes * self.trim_step(unit_current)  # (16)
 
     def output_noise_density(self, frequency, line_noise):
         return np.asarray(line_noise) * np.abs(self.transfer(frequency))  # (12)

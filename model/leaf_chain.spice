@@ -19,5 +19,6 @@ XS1 vdd 0 coilp coiln s1p s1n nbias vcm en_amp didt_stage1
 XS2 vdd 0 s1p s1n s2p s2n nbias en_amp didt_stage2
 XF vdd 0 s2p s2n outp outn nbias en_amp didt_follower
 XC vdd 0 outp outn clamp_n en_amp didt_clamp
+XT vdd 0 nbias en_amp trim0 trim1 trim2 trim3 trim4 trim5 trim6 s1p s1n didt_trim
 CLP outp 0 300f
 CLN outn 0 300f

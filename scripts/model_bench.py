@@ -22,6 +22,7 @@ CHAIN_NETS = ("coilp", "coiln", "s1p", "s1n", "s2p", "s2n", "outp", "outn", "nbi
 SENS_DECK = ROOT / "benches" / "sens.sp"
 BLOCK_AC = ROOT / "model" / "block_ac.sp"
 BLOCK_OFFSET = ROOT / "model" / "block_offset.sp"
+BLOCK_TRIM = ROOT / "model" / "block_trim.sp"
 
 NOISE_TEMP = 105
 OFFSET_SEEDS = range(1, 9)
@@ -31,7 +32,8 @@ WORKERS = 2
 # Wire loads of the core that the leaf chain takes over, by net.
 
 # Instance of each leaf in model/leaf_chain.spice
-INSTANCES = {"bias": "xbias", "stage1": "xs1", "stage2": "xs2", "follower": "xf"}
+INSTANCES = {"bias": "xbias", "stage1": "xs1", "stage2": "xs2", "follower": "xf", "trim": "xt"}
+TRIM_UNITS = 63
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
@@ -164,6 +166,10 @@ def probes(netlist):
     groups["follower.load_p"] = mos("follower", "nbias", ("outp", "vss"))
     groups["follower.load_n"] = mos("follower", "nbias", ("outn", "vss"))
     groups["bias.unit"] = mos("bias", "nbias", ("nbias", "vss"))
+    units = [mos("trim", "nbias", (f"unit{bit}", "vss"))[0] for bit in range(6)]
+    groups["trim.units"] = [instance for bit in units for instance in bit], "mos"
+    if len(groups["trim.units"][0]) != TRIM_UNITS:
+        raise BenchError(f"the DAC has {len(groups['trim.units'][0])} unit devices, not {TRIM_UNITS}")
 
     empty = [group for group, (found, _) in groups.items() if not found]
     if empty:
@@ -354,6 +360,18 @@ def reference_current(totals, where):
     return unit
 
 
+def trim_unit(text, table, where):
+    """Mean current of the DAC's unit devices at full code, once the reference is seen to have started."""
+    groups = {group: table[group] for group in ("bias.unit", "trim.units")}
+    values = read_values(text, {vector.lower() for entries in groups.values() for vector, _ in entries}, where)
+    totals = sum_probes(groups, values)
+    reference_current(totals, where)
+    unit = totals["trim.units"]["ids"] / TRIM_UNITS
+    if not unit > 0:
+        raise BenchError(f"{where}: the DAC's units carry {unit * 1e6:.3g} uA at full code")
+    return unit
+
+
 def offset_sample(text, table, nominal, gains, where):
     """Input-referred offsets of one mismatch sample, once its reference is seen to have started."""
     names = {"offset_s1", "offset_s2", "offset_out"} | {vector.lower() for vector, _ in table["bias.unit"]}
@@ -381,6 +399,8 @@ def write_decks(folder, header, netlist, temp):
     for seed in OFFSET_SEEDS:
         decks[f"offset_{seed}"] = write_deck(folder / f"offset_{seed}", BLOCK_OFFSET, header_variant(header, seed=seed),
                                              netlist, wires, probe_text=unit_lines)
+    trim_lines = probe_lines({group: table[group] for group in ("bias.unit", "trim.units")})
+    decks["trim"] = write_deck(folder / "trim", BLOCK_TRIM, header, netlist, wires, probe_text=trim_lines)
     decks["macro"] = write_deck(folder / "macro", SENS_DECK, header, netlist)
     return table, decks
 
@@ -399,11 +419,16 @@ def figures(folder, table, logs):
     offset_sigma = model.output_offset_sigma(*sigmas)
     offset_level = block["levels"]["offset_out"]
 
+    # OFFSET TRIM
+    unit_current = trim_unit(logs["trim"], table, "trim deck")
+    trim_step = model.trim_step(unit_current)
+
     # NOISE AT 105 C AND REBUILT CURRENT
     noise_frequency, line_noise, _ = hot_block["noise"]
     noise_density = hot.output_noise_density(noise_frequency, line_noise)
     time, line, rebuilt = didt_model.rebuilt_current(model, noise_frequency, noise_density, offset_sigma,
                                                      offset_level, REBUILD_SEED)
+    trimmed = didt_model.rebuilt_current(model, noise_frequency, noise_density, 0.0, trim_step / 2, REBUILD_SEED)
     didt_model.save(folder / "model.json", model, noise_frequency, noise_density, offset_sigma, offset_level)
     input_noise = np.interp(math.log(100e6), np.log(noise_frequency), line_noise) * 2 * math.pi * 100e6 \
         * model.coil.mutual
@@ -412,6 +437,7 @@ def figures(folder, table, logs):
         "sens_mv_per_ma_ns": predicted,
         "sens_error_pct": didt_model.sensitivity_error_pct(predicted, transistors),
         "rebuild_rms_ma": didt_model.rebuild_error(time, line, rebuilt, didt_model.step_pattern()[2]) * 1e3,
+        "rebuild_trimmed_rms_ma": didt_model.rebuild_error(*trimmed, didt_model.step_pattern()[2]) * 1e3,
         "transistor_mv_per_ma_ns": transistors,
         "mutual_nh": model.coil.mutual * 1e9,
         "coil_loading": model.input_resistance / (model.input_resistance + model.coil.r2),
@@ -449,6 +475,11 @@ def figures(folder, table, logs):
         "stage1_offset_sigma_mv": sigmas[0] * 1e3,
         "stage2_offset_sigma_mv": sigmas[1] * 1e3,
         "follower_offset_sigma_mv": sigmas[2] * 1e3,
+        "trim_unit_ua": unit_current * 1e6,
+        "trim_step_mv": trim_step * 1e3,
+        "trim_range_mv": model.trim_range(unit_current) * 1e3,
+        "trim_residual_mv": trim_step / 2 * 1e3,
+        "stage1_output_ohm": model.stage1.output_resistance,
         "input_noise_nv": input_noise * 1e9,
         "noise_mv_rms": hot.output_noise_rms(noise_frequency, line_noise) * 1e3,
     }

@@ -407,6 +407,35 @@ def write_block_run(folder, table, stages=(2.5, 1.5, 0.85), bands=(1.1e9, 1.3e9,
             handle.write(f"{f:.10e} {20e-9:.10e} {f:.10e} {1e-9:.10e}\n")
 
 
+def trim_log(table, unit_current):
+    groups = ("bias.unit", "trim.units")
+    return "\n".join(f"{vector} = {(50e-6 if group == 'bias.unit' else unit_current) if name == 'ids' else 1e-6:.10e}"
+                     for group in groups for vector, name in table[group]) + "\n"
+
+
+def test_probes_find_every_trim_unit():
+    table = model_bench.probes(case("model_netlist.spice"))
+    units = {vector.split("[")[0] for vector, _ in table["trim.units"]}
+    assert len(units) == 63 and "@n.xt.x4.nsg13_lv_nmos" in units and "@n.xt.x63.nsg13_lv_nmos" not in units
+
+
+def test_netlist_with_a_unit_missing_fails():
+    text = case("model_netlist.spice").replace("X62 unit5 nbias vss vss", "X62 unit5 en vss vss")
+    with pytest.raises(BenchError, match="62 unit devices"):
+        model_bench.probes(text)
+
+
+def test_trim_unit_is_the_mean_at_full_code():
+    table = model_bench.probes(case("model_netlist.spice"))
+    assert model_bench.trim_unit(trim_log(table, 0.5e-6), table, "trim") == pytest.approx(0.5e-6)
+
+
+def test_trim_unit_without_current_fails():
+    table = model_bench.probes(case("model_netlist.spice"))
+    with pytest.raises(BenchError, match="full code"):
+        model_bench.trim_unit(trim_log(table, 0.0), table, "trim")
+
+
 def test_block_run_gives_the_model_its_parameters(tmp_path):
     table = model_bench.probes(case("model_netlist.spice"))
     write_block_run(tmp_path / "block", table)
@@ -480,7 +509,7 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
 def cells_netlist(tmp_path, macro="didt_core.spice"):
     folder = CASES / "wire_budget"
     names = [macro] + [f"{cell}.spice" for cell in ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower",
-                                                   "didt_clamp")]
+                                                   "didt_clamp", "didt_trim")]
     path = tmp_path / "cells.spice"
     path.write_text("\n".join((folder / name).read_text() for name in names))
     return path
@@ -490,7 +519,7 @@ def test_wire_loads_take_the_top_level_share(tmp_path):
     lines = model_bench.wire_loads(cells_netlist(tmp_path))
     assert "XWIRE_coilp coilp 0 cparasitic c=2f" in lines
     assert "XWIRE_s2n s2n 0 cparasitic c=7.5f" in lines
-    assert "XWIRE_nbias nbias 0 cparasitic c=25f" in lines
+    assert "XWIRE_nbias nbias 0 cparasitic c=20f" in lines
     assert "XWIRE_vcm vcm 0 cparasitic c=2f" in lines
 
 
@@ -499,3 +528,17 @@ def test_wire_loads_without_the_macro_fail(tmp_path):
     path.write_text((CASES / "wire_budget" / "didt_stage1.spice").read_text())
     with pytest.raises(BenchError, match="top-level wiring"):
         model_bench.wire_loads(path)
+
+
+# OFFSET TRIM
+def test_trim_step_is_the_unit_through_stage_1_node_and_the_gains():
+    model = chain()
+    step = model.trim_step(0.5e-6)
+    assert step == pytest.approx(0.5e-6 * 1000 * model.stage2.gain * model.follower.gain)
+    assert model.trim_range(0.5e-6) == pytest.approx(126 * step)
+
+
+def test_stage_1_node_resistance_takes_the_degenerated_drain():
+    stage = Stage(gm=4e-3, gmb=0, gds=1e-4, load=1000, degeneration=500, tail=NO_TAIL, bandwidth=1e9)
+    drain = (1 + 4e-3 * stage.source_resistance) / 1e-4 + stage.source_resistance
+    assert stage.output_resistance == pytest.approx(1000 * drain / (1000 + drain))

@@ -31,7 +31,7 @@ def test_top_share_is_macro_less_leaves():
 
 def test_every_leaf_on_a_net_counts():
     rows = rows_of()
-    assert rows["nbias"] == pytest.approx((110.0, 85.0, 25.0))
+    assert rows["nbias"] == pytest.approx((110.0, 90.0, 20.0))
     assert rows["outp"] == pytest.approx((21.0, 14.0, 7.0))
 
 
@@ -50,6 +50,22 @@ def test_within_budget_passes(capsys):
     status = wire_budget.main(["--macro", case("within_core.spice"), "--leaves", CASES, "--hierarchy", HIERARCHY])
     assert status == 0
     assert "| s2n | 14.00 | 11.50 | 2.50 | 6 | within |" in capsys.readouterr().out
+
+
+def test_dac_load_adds_its_own_to_the_top_share():
+    loads = {net: rest for net, *rest in wire_budget.dac_loads(case("within_core.spice"), HIERARCHY, CASES)}
+    assert loads["s1p"] == pytest.approx([3.0, 1.0, 4.0, 10])
+    assert loads["s1n"] == pytest.approx([3.5, 0.5, 4.0, 10])
+
+
+def test_dac_load_over_budget_fails(tmp_path, capsys):
+    for name in os.listdir(CASES):
+        shutil.copy(case(name), tmp_path / name)
+    heavy = tmp_path / "within_core.spice"
+    heavy.write_text(heavy.read_text().replace("Cw3 s1p vss 1.8e-14", "Cw3 s1p vss 2.45e-14"))
+    status = wire_budget.main(["--macro", str(heavy), "--leaves", str(tmp_path), "--hierarchy", HIERARCHY])
+    assert status == 1
+    assert "| s1p | 3.00 | 7.50 | 10.50 | 10 | over |" in capsys.readouterr().out
 
 
 # BROKEN INPUTS
@@ -94,7 +110,7 @@ def combined(tmp_path, macro="didt_core.spice"):
 
 def test_shares_in_one_netlist(tmp_path):
     shares = wire_budget.shares_in(combined(tmp_path), HIERARCHY, ("coilp", "s2n", "nbias"))
-    assert shares == pytest.approx({"coilp": 2.0, "s2n": 7.5, "nbias": 25.0})
+    assert shares == pytest.approx({"coilp": 2.0, "s2n": 7.5, "nbias": 20.0})
 
 
 def test_shares_in_one_netlist_without_a_leaf_fails(tmp_path):

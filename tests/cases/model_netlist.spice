@@ -42,3 +42,70 @@ X2 outp nbias vss vss sg13_lv_nmos w=5u l=1u pre_layout=0
 X3 vss nbias outn vss sg13_lv_nmos w=5u l=1u pre_layout=0
 X4 drain_p en_b vdd vdd sg13_lv_pmos w=5u l=0.3u pre_layout=0
 .ends didt_follower
+.subckt didt_trim vdd vss nbias en trim0 trim1 trim2 trim3 trim4 trim5 trim6 outp outn
+X0 unit0 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X1 unit1 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X2 unit1 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X3 unit2 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X4 vss nbias unit2 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X5 unit2 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X6 unit2 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X7 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X8 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X9 vss nbias unit3 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X10 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X11 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X12 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X13 unit3 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X14 vss nbias unit3 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X15 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X16 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X17 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X18 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X19 vss nbias unit4 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X20 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X21 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X22 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X23 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X24 vss nbias unit4 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X25 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X26 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X27 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X28 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X29 vss nbias unit4 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X30 unit4 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X31 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X32 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X33 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X34 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X35 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X36 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X37 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X38 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X39 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X40 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X41 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X42 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X43 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X44 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X45 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X46 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X47 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X48 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X49 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X50 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X51 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X52 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X53 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X54 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X55 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X56 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X57 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X58 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X59 vss nbias unit5 vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X60 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X61 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X62 unit5 nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X63 vss nbias vss vss sg13_lv_nmos w=0.5u l=5u pre_layout=0
+X64 sum off5 unit5 vdd sg13_lv_pmos w=2u l=0.13u pre_layout=0
+.ends didt_trim
