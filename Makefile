@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl seq-netlist layout lef wire-budget layout-png main test unit pending plots mismatch model-sweep crossings extraction-table clean
+.PHONY: all rtl seq-netlist layout lef wire-budget layout-png main test unit pending plots mismatch trim-drift model-sweep crossings extraction-table clean
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -108,6 +108,12 @@ plots: rtl seq-netlist layout-png
 
 mismatch: rtl seq-netlist layout
 	$(PYTHON) scripts/mismatch.py --out $(MISMATCH_OUT) -j $(JOBS)
+
+# TRIM DRIFT OVER TEMPERATURE, OUTSIDE CI
+TRIM_DRIFT_OUT ?= build/signoff/trim_drift
+
+trim-drift: rtl seq-netlist layout
+	$(PYTHON) scripts/trim_drift.py --out $(TRIM_DRIFT_OUT) -j $(JOBS)
 
 # MODEL AGAINST TRANSISTORS, OUTSIDE CI
 MODEL_OUT ?= build/signoff/model_sweep

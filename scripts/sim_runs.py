@@ -8,9 +8,9 @@ CONFIG = "signoff/didt.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def simulate(benches, corner, out, jobs, samples=0, at=None):
+def simulate(benches, corner, out, jobs, samples=0, at=None, config=CONFIG):
     """Run benches through signoff sim and return the folder that holds one folder per bench."""
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", str(samples),
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", str(samples),
                "--out", str(out), "-j", str(jobs)]
     if at:
         command += ["--at", at]
