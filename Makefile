@@ -12,11 +12,18 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 all: rtl seq-netlist layout main
 
 # SEQUENCER FOR D_COSIM
+# The sequencer instantiates the kit's clock gate, so the kit's own cell models are compiled with it.
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_MODELS = $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
+
 rtl: build/rtl/didt_seq.vvp
 
-build/rtl/didt_seq.vvp: rtl/didt_seq.sv
+build/rtl/didt_seq.vvp: rtl/didt_seq.sv $(KIT_MODELS)
 	mkdir -p build/rtl
-	iverilog -g2012 -s didt_seq -o $@ $<
+	iverilog -g2012 -s didt_seq -o $@ $(KIT_MODELS) $<
+
+$(KIT_MODELS):
+	@echo "error: missing kit cell model $@" >&2; exit 1
 
 # SYNTHESISED SEQUENCER FOR THE POWER-DOWN BENCHES
 # The flow's own synthesis step runs here with the flow's config.mk, so the benches simulate the netlist that is

@@ -3,7 +3,8 @@
 module didt_seq_tb;
 
   localparam real PERIOD          = 10.0;
-  localparam int  WATCHDOG_CYCLES = 5000;
+  localparam int  WATCHDOG_CYCLES = 10000;
+  localparam int  PHASES          = 20;  // pd edges spread over one clock period
 
   // wake-up table, in ns
   localparam real BIAS_MIN    = 20.0;
@@ -118,6 +119,38 @@ module didt_seq_tb;
       #1;
     end
   end
+
+  // GATED CLOCK IN POWER-DOWN
+  // The gate must hold the sequencer's own clock low while sleep is high. An edge in the same time step as the rise
+  // of sleep is a race of the bench, not of the gate, so sleep counts only once it has been high for 0.1 ns. One
+  // failure is counted per power-down of each instance.
+  wire  asleep_pd_only = pd_only;
+  wire  asleep_held;
+  wire  asleep_held_pd_only;
+  logic gated_edge_seen         = 1'b0;
+  logic gated_edge_seen_pd_only = 1'b0;
+
+  assign #0.1 asleep_held         = asleep;
+  assign #0.1 asleep_held_pd_only = asleep_pd_only;
+
+  always @(posedge dut.gated_clk) begin
+    if (asleep && asleep_held && !gated_edge_seen) begin
+      failures++;
+      $display("FAIL at %0.1f ns: rising edge of the gated clock in power-down", $realtime);
+      gated_edge_seen = 1'b1;
+    end
+  end
+
+  always @(posedge dut_pd_only.gated_clk) begin
+    if (asleep_pd_only && asleep_held_pd_only && !gated_edge_seen_pd_only) begin
+      failures++;
+      $display("FAIL at %0.1f ns: rising edge of the gated clock in power-down (pd alone)", $realtime);
+      gated_edge_seen_pd_only = 1'b1;
+    end
+  end
+
+  always @(negedge asleep) gated_edge_seen = 1'b0;
+  always @(negedge asleep_pd_only) gated_edge_seen_pd_only = 1'b0;
 
   // CHECK HELPERS
   task automatic fail(input string text);
@@ -244,6 +277,27 @@ module didt_seq_tb;
     check_sequence(label, pulse_end, BIAS_MIN, BIAS_MAX);
   endtask
 
+  // Raises pd `phase` ns after the rising edge that is `edges` edges into a
+  // wake-up, then releases it 1 ns after an edge and checks a full sequence.
+  task automatic enter_at_phase(input string label, input int edges, input real phase);
+    realtime start;
+
+    enter_power_down();
+    release_after_edge(1.0, start);
+    repeat (edges) @(posedge clk);
+    #(phase);
+    pd = 1'b1;
+    #0.2;
+    check_all_low({label, ", after pd rose"});
+    repeat (4) @(posedge clk);
+    #1;
+    check_all_low({label, ", in power-down"});
+
+    release_after_edge(1.0, start);
+    #(READY_LIMIT + 2 * PERIOD);
+    check_sequence(label, start, BIAS_MIN, BIAS_MAX);
+  endtask
+
   // Pulses pd for 5 ns with the clock stopped `edges` edges into a wake-up,
   // then restarts the clock and checks a full sequence.
   task automatic pulse_clock_stopped(input string label, input int edges);
@@ -270,6 +324,7 @@ module didt_seq_tb;
 
   // CASES
   realtime start, first_edge;
+  real     phase;
 
   initial begin
     // RESET AND POWER-DOWN STATE
@@ -343,6 +398,22 @@ module didt_seq_tb;
     pulse_clock_stopped("pd pulse with the clock stopped in the bias slot", 20);
     pulse_clock_stopped("pd pulse with the clock stopped in the clamp slot", 45);
     pulse_clock_stopped("pd pulse with the clock stopped after ready", READY_EDGE + 5);
+
+    // PD RELEASE AT EVERY PHASE OF THE CLOCK
+    // The phases are odd multiples of 0.25 ns, so none falls on a clock edge or a sampling point.
+    for (int step = 0; step < PHASES; step++) begin
+      phase = (step + 0.5) * PERIOD / PHASES;
+      enter_power_down();
+      release_after_edge(phase, start);
+      #(READY_LIMIT + 2 * PERIOD);
+      check_sequence($sformatf("pd released %0.2f ns after a clock edge", phase), start, BIAS_MIN, BIAS_MAX);
+    end
+
+    // PD ENTRY AT EVERY PHASE OF THE CLOCK
+    for (int step = 0; step < PHASES; step++) begin
+      phase = (step + 0.5) * PERIOD / PHASES;
+      enter_at_phase($sformatf("pd raised %0.2f ns after a clock edge in the clamp slot", phase), 45, phase);
+    end
 
     // SUMMARY
     #(5 * PERIOD);

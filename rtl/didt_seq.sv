@@ -15,20 +15,36 @@ module didt_seq #(
   output logic ready
 );
 
-  localparam int AMP_AT   = BIAS_SLOT;
-  localparam int CLAMP_AT = AMP_AT + CLAMP_SLOT;
-  localparam int READY_AT = CLAMP_AT + READY_SLOT;
-  localparam int COUNT_W  = $clog2(READY_AT + 1);
+  localparam int FIRST_TWO    = BIAS_SLOT > CLAMP_SLOT ? BIAS_SLOT : CLAMP_SLOT;
+  localparam int LONGEST_SLOT = FIRST_TWO > READY_SLOT ? FIRST_TWO : READY_SLOT;
+  localparam int SLOT_W       = $clog2(LONGEST_SLOT);
+  localparam int SLOT_TOP     = 2 ** SLOT_W;
 
   logic               sleep;
+  logic               run;
+  logic               gated_clk;
   logic [1:0]         sync;
   logic               awake;
-  logic [COUNT_W-1:0] count;
+  logic [SLOT_W-1:0]  slot;
+  logic               slot_end;
+  logic [SLOT_W-1:0]  slot_start;
 
   assign sleep = pd | ~rst_n;
+  assign run   = ~sleep;
+
+  // CLOCK GATE
+  // The kit's gate is instantiated because a plain AND would cut a rising edge of its own when sleep falls while clk
+  // is high. Its latch takes run only while clk is low. A release just ahead of a rising edge can still stretch or
+  // shorten that one pulse, but at that edge only sync[0] has a next state that differs from its own, and it is the
+  // synchroniser's first stage.
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK (gated_clk),
+    .CLK  (clk),
+    .GATE (run)
+  );
 
   // RELEASE SYNCHRONISER
-  always_ff @(posedge clk or posedge sleep) begin
+  always_ff @(posedge gated_clk or posedge sleep) begin
     if (sleep) begin
       sync <= 2'b11;
     end else begin
@@ -39,23 +55,31 @@ module didt_seq #(
   assign awake = ~sync[1];
 
   // SLOT COUNTER AND OUTPUTS
+  // Each output flop also marks the slot that is running, because every flop
+  // leaks in power-down. The counter starts each slot its length below the top
+  // and ends it at all ones, which is the cheapest state to decode.
   // Every flop below holds its reset value until awake, so the asynchronous
   // release of sleep can never meet a flop whose next state differs from it.
-  always_ff @(posedge clk or posedge sleep) begin
+  assign slot_end   = &slot;
+  assign slot_start = en_amp ? SLOT_W'(SLOT_TOP - READY_SLOT) : SLOT_W'(SLOT_TOP - CLAMP_SLOT);
+
+  always_ff @(posedge gated_clk or posedge sleep) begin
     if (sleep) begin
-      count   <= '0;
+      slot    <= SLOT_W'(SLOT_TOP - BIAS_SLOT);
       en_bias <= 1'b0;
       en_amp  <= 1'b0;
       clamp_n <= 1'b0;
       ready   <= 1'b0;
     end else if (awake) begin
-      if (count != COUNT_W'(READY_AT)) begin
-        count <= count + 1'b1;
-      end
       en_bias <= 1'b1;
-      en_amp  <= count >= COUNT_W'(AMP_AT);
-      clamp_n <= count >= COUNT_W'(CLAMP_AT);
-      ready   <= count >= COUNT_W'(READY_AT);
+      if (en_bias && !ready) begin
+        slot <= slot_end ? slot_start : slot + 1'b1;
+        if (slot_end) begin
+          en_amp  <= 1'b1;
+          clamp_n <= en_amp;
+          ready   <= clamp_n;
+        end
+      end
     end
   end
 

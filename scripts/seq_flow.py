@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "didt_seq"
 CORNERS = ("slow", "fast")
 THREADS = 2
+CLOCK_GATE = "sg13g2_lgcp_1"
 
 
 class FlowError(Exception):
@@ -75,6 +77,18 @@ def count_route_violations(drc_report, route_metrics):
     return counts["detailedroute__route__drc_errors"] + counts["detailedroute__antenna__violating__nets"]
 
 
+def check_clock_gate(netlist, clock="clk"):
+    """Name of the one kit clock gate in a routed netlist, which the clock port must drive."""
+    gates = re.findall(rf"^\s*{CLOCK_GATE}\s+(\S+)\s*\((.*?)\);", netlist, flags=re.M | re.S)
+    if len(gates) != 1:
+        raise FlowError(f"the routed netlist holds {len(gates)} instances of {CLOCK_GATE}, not one")
+    name, pins = gates[0]
+    connections = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", pins))
+    if connections.get("CLK") != clock:
+        raise FlowError(f"pin CLK of the clock gate {name} is not on the clock port {clock}")
+    return name
+
+
 def read_file(path):
     if not path.is_file():
         raise FlowError(f"missing report {path}")
@@ -125,8 +139,10 @@ def main(argv=None):
         setup, hold, corners = read_corner_slack(read_file(reports / "6_corner_slack.rpt"))
         violations = count_route_violations(read_file(reports / "5_route_drc.rpt"),
                                             read_file(logs / "5_2_route.json"))
-        if not (out_dir / "results" / PLATFORM / DESIGN / "base" / "6_final.gds").is_file():
+        results = out_dir / "results" / PLATFORM / DESIGN / "base"
+        if not (results / "6_final.gds").is_file():
             raise FlowError("the flow wrote no final GDS")
+        check_clock_gate(read_file(results / "6_final.v"))
     except FlowError as error:
         print(f"error: seq_flow: {error}", file=sys.stderr)
         return 1

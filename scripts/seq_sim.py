@@ -12,6 +12,7 @@ RTL = ROOT / "rtl" / "didt_seq.sv"
 BENCH = ROOT / "benches" / "didt_seq_tb.sv"
 TOP = "didt_seq_tb"
 FIGURES = ("failures", "unknown_outputs")
+KIT_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 
 # Each finding of the bench is one line starting with its tag, so the
 # summary can be checked against them.
@@ -61,15 +62,26 @@ def tool(name):
     return path
 
 
+def kit_models():
+    """The kit's Verilog models of its standard cells, for the clock gate that the sequencer instantiates."""
+    folder = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"missing kit cell model {path}")
+    return [str(path) for path in paths]
+
+
 def simulate(rtl, out_dir):
     """Compile and run the bench, returning vvp's exit code and output."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
+    models = kit_models()
     out_dir.mkdir(parents=True, exist_ok=True)
     compiled = out_dir / f"{TOP}.vvp"
     compiled.unlink(missing_ok=True)
 
     # COMPILE
-    build = subprocess.run([iverilog, "-g2012", "-Wall", "-s", TOP, "-o", str(compiled), str(rtl), str(BENCH)],
+    build = subprocess.run([iverilog, "-g2012", "-Wall", "-s", TOP, "-o", str(compiled), *models, str(rtl), str(BENCH)],
                            capture_output=True, text=True)
     (out_dir / "compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not compiled.exists():

@@ -84,6 +84,32 @@ def test_missing_or_garbled_route_metrics_fail(metrics):
         seq_flow.count_route_violations("", metrics)
 
 
+# CLOCK GATE IN THE ROUTED NETLIST
+GATED = """module didt_seq (clk, pd);
+ sg13g2_lgcp_1 clock_gate (.GATE(run),
+    .CLK(clk),
+    .GCLK(gated_clk));
+ sg13g2_dfrbpq_1 \\sync[0]$_DFF_PP1_  (.RESET_B(net14),
+    .CLK(clknet_1_0__leaf_gated_clk));
+endmodule
+"""
+
+
+def test_gate_on_the_clock_port_is_found():
+    assert seq_flow.check_clock_gate(GATED) == "clock_gate"
+
+
+@pytest.mark.parametrize("netlist", [
+    GATED.replace("sg13g2_lgcp_1", "sg13g2_and2_1"),
+    GATED.replace("endmodule", " sg13g2_lgcp_1 spare_gate (.GATE(run), .CLK(clk), .GCLK(spare));\nendmodule"),
+    GATED.replace(".CLK(clk)", ".CLK(clknet_0_clk)"),
+    GATED.replace(".CLK(clk),\n", ""),
+])
+def test_missing_doubled_or_misplaced_gate_fails(netlist):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.check_clock_gate(netlist)
+
+
 # WHOLE SCRIPT
 def test_missing_reports_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -142,7 +142,7 @@ def test_real_bench_passes_the_sequencer(monkeypatch, tmp_path, capsys):
 
 
 def test_every_fault_patch_is_marked():
-    assert len(FAULTS) == 5
+    assert len(FAULTS) == 6
     for patch in FAULTS:
         assert patch.read_text().startswith("Deliberate test bug:"), patch.name
 

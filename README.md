@@ -19,7 +19,7 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23: `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner before the planted faults. Every row was met, and signoff labels each one "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. The specification's rows are all built. The project's rows for the clock gate and the offset trim are not, and stand in `signoff/pending`.
+The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23: `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner before the planted faults. Every row was met, and signoff labels each one "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. The specification's rows are all built. The project's rows for the offset trim are not, and the row for the power-down current with the clock running is built but not met. They stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The model's block decks gained the top level's own wiring after that run, and th
 
 The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
-Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.46 uA) and the synthesised sequencer (0.86 uA), with the clock stopped. With the 100 MHz clock left running the sequencer draws 27.8 uA, and the macro 28.3 uA (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`, not run in CI), a line of its own in the datasheet.
+Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.46 uA) and the synthesised sequencer (0.86 uA), with the clock stopped. The sequencer now gates its own clock in power-down. With the 100 MHz clock left running the macro draws 2.79 uA at ff_hot, against 28.3 uA before the gate (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`). The project's row pd_current_clock_running holds this figure to 2 uA and is not met, because the clock gate alone draws 1.66 uA (`doc/notes/pd_clock_running_gate.md`).
 
 ### Drawn cells
 
@@ -108,7 +108,7 @@ The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner
 
 ## Sequencer
 
-didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosim with Icarus, and its own self-checking testbench runs in Icarus (`seq_sim` bench). The `seq_flow` bench (`scripts/seq_flow.py`) takes it through the kit's stock OpenROAD flow (`flow/`) with the slow and fast libraries and a 5% derate, and reads the worst slack at each corner and the detailed router's violations from the flow's reports. `make seq-netlist` runs the flow's own synthesis step from the RTL and writes the gate netlist as a SPICE subcircuit on the kit's standard cells, each instance with its VDD and VSS pins (`scripts/seq_netlist.py`), so that the pd bench simulates the sequencer on transistors. A planted slip in the RTL, the slot counter left running in power-down (`tests/faults/seq_counter_kept_on_pd.patch`), is caught by seq_bench.
+didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosim with Icarus, and its own self-checking testbench runs in Icarus (`seq_sim` bench). It stops its own clock at the root in power-down with the kit's clock gate sg13g2_lgcp_1, instantiated in the RTL, so both Icarus builds compile the kit's Verilog cell models from `$PDK_ROOT` and fail if they are missing. The `seq_flow` bench (`scripts/seq_flow.py`) takes it through the kit's stock OpenROAD flow (`flow/`) with the slow and fast libraries and a 5% derate, and reads the worst slack at each corner and the detailed router's violations from the flow's reports. `make seq-netlist` runs the flow's own synthesis step from the RTL and writes the gate netlist as a SPICE subcircuit on the kit's standard cells, each instance with its VDD and VSS pins (`scripts/seq_netlist.py`), so that the pd and pd_clock benches simulate the sequencer on transistors. The seq_flow bench also requires the routed netlist to hold the one clock gate on the clock port. A planted slip in the RTL, the slot counter not cleared by pd (`tests/faults/seq_counter_kept_on_pd.patch`), is caught by seq_bench. A second, the gate's enable tied high (`tests/faults/seq_clock_ungated_in_pd.patch`), is aimed at pd_current_clock_running and also shows in the testbench as edges of the gated clock in power-down.
 
 ## Layout
 

@@ -62,7 +62,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs pas
 
 ## Wake-up
 
-pd enters power-down asynchronously with no clock needed. It clears the four outputs, sets both flops of the release synchroniser and holds the slot counter at zero. Its release is taken through the synchroniser, so a pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step. The slots count cycles of clk.
+pd enters power-down asynchronously with no clock needed. It clears the four outputs, sets both flops of the release synchroniser and holds the slot counter at zero. Its release is taken through the synchroniser, so a pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step. The slots count cycles of clk. While pd or rst_n is asserted, the sequencer's own clock is stopped at its root by the kit's clock gate, whose latch takes the enable only while clk is low.
 
 | Step | Time after pd falls |
 |---|---|
@@ -118,10 +118,10 @@ The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sig
 | Case | vdd | vdd_dig | Total | Run |
 |---|---|---|---|---|
 | Active, tt, 1.2 V, 27 C | 1.62 mA | | 1.95 mW | extracted macro, power bench of the sign-off run |
-| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.46 uA | 0.86 uA | 1.31 uA | extracted macro and synthesised sequencer, pd bench of the sign-off run and `signoff sim signoff/didt.toml pd --corner ff_hot` |
-| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.46 uA | 27.8 uA | 28.3 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` (not run in CI) |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.46 uA | 0.67 uA | 1.13 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd --corner ff_hot` |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.46 uA | 2.34 uA | 2.79 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` |
 
-In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 47 cells with 13 flops) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. The flops' clock pins then draw about 2 uA each, so a system that leaves the clock running in power-down must budget 28 uA. The same bench read 26.0 uA with the cells as their plain SPICE, before their layout capacitance was extracted. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
+In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 40 cells with 11 flops and the clock gate) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. Only the clock gate sees the clock then, and its own clock inverters draw 1.66 uA of the sequencer's figure. The project's row for this case (pd_current_clock_running, at most 2 uA) is therefore not met (`doc/notes/pd_clock_running_gate.md`). Without the gate the macro drew 28.3 uA here. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
 
 ## Curves
 
@@ -179,4 +179,4 @@ The model's gains agree with the block runs within 0.1%, because every term of t
 
 ## Sequencer
 
-didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 47 cells after synthesis, 13 of them flops (synthesis report of the seq_flow bench), on a 96 × 94.5 um die. pd and rst_n reach only set and reset pins, so they carry a 5 ns bound instead of a clock check. In the seq_flow bench of the sign-off run the worst setup slack, 3.75 ns, is on that bound, and the worst hold slack, 0.142 ns, is at the fast library. The flow repairs hold to a margin of 0.15 ns, and detailed routing leaves the worst path 8 ps short of that margin. With the flow's earlier margin of 0.1 ns the final hold slack was 0.095 ns, below that margin, so the margin was raised.
+didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 40 cells after synthesis, 11 of them flops, on a 96 × 94.5 um die. The clock gate sg13g2_lgcp_1 is instantiated in the RTL, because the flow's platform never picks it, and the clock tree is built behind it. pd and rst_n reach only set and reset pins and the gate's enable, so they carry a 5 ns bound instead of a clock check. They also carry an input delay of zero, because OpenSTA counts the gate's enable check as unconstrained without a clocked arrival. In the seq_flow bench (`signoff sim signoff/didt.toml seq_flow`) the worst setup slack, 3.82 ns, is on that bound, and the worst hold slack, 0.148 ns, is at the fast library. The flow repairs hold to a margin of 0.15 ns, and detailed routing leaves the worst path 2 ps short of that margin. With the flow's earlier margin of 0.1 ns the final hold slack was 0.095 ns, below that margin, so the margin was raised.
