@@ -42,7 +42,7 @@ build/seq/didt_seq.spice: build/seq/didt_seq.json scripts/seq_netlist.py
 
 # DRAWN BLOCKS
 # The scripts are quick, so they run every time and a patched copy is always redrawn.
-LEAF_LAYOUTS = didt_bias didt_stage1 didt_stage2 didt_follower didt_clamp
+LEAF_LAYOUTS = didt_bias didt_stage1 didt_stage2 didt_follower didt_clamp didt_trim
 
 layout:
 	for block in $(LEAF_LAYOUTS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
@@ -60,7 +60,8 @@ lef: layout
 
 # TOP-LEVEL WIRE BUDGETS
 # Each budget is the macro's net capacitance less the leaves' own on the ports that the net joins.
-DRAWN_CELLS = didt_core $(LEAF_LAYOUTS)
+# The trim DAC stays out until the top places it.
+DRAWN_CELLS = didt_core $(filter-out didt_trim,$(LEAF_LAYOUTS))
 
 wire-budget: layout
 	$(SIGNOFF) extract signoff/didt.toml $(DRAWN_CELLS)

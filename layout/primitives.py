@@ -20,6 +20,9 @@ LAYERS = {
     "m2": (10, 0),
     "m2pin": (10, 2),
     "m2text": (10, 25),
+    "via2": (29, 0),
+    "m3": (30, 0),
+    "psd": (14, 0),
     "nwell": (31, 0),
 }
 
@@ -61,6 +64,12 @@ def via1(cell, x, y):
     rect(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect(cell, "m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     rect(cell, "m2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(cell, x, y):
+    rect(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "m2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(cell, "m3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 # The Metal1 pad is 0.3 um square, the least that meets the Metal1 area rule.
