@@ -67,8 +67,7 @@ lef: layout
 
 # TOP-LEVEL WIRE BUDGETS
 # Each budget is the macro's net capacitance less the leaves' own on the ports that the net joins.
-# The trim DAC stays out until the top places it.
-DRAWN_CELLS = didt_core $(filter-out didt_trim,$(LEAF_LAYOUTS))
+DRAWN_CELLS = didt_core $(LEAF_LAYOUTS)
 
 wire-budget: layout
 	$(SIGNOFF) extract signoff/didt.toml $(DRAWN_CELLS)

@@ -7,7 +7,7 @@ from primitives import OUT, pya  # noqa: E402
 
 KIT_CELLS = os.path.join(
     os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-LEAVES = ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp")
+LEAVES = ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp", "didt_trim")
 
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 METAL_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
@@ -183,10 +183,12 @@ buffer_cell, buffer_original = copy_cell(KIT_CELLS, "sg13g2_buf_1", prefix=False
 # The signal row runs west to east above the reference, which is turned over so that both rows
 # meet at their vss straps. Stage 1 is mirrored so that its outputs come in the order of stage 2's
 # inputs, and the clamp is turned so that its outputs face the output pair and its controls face
-# the buffers below.
+# the buffers below. The trim DAC stands between stage 1 and stage 2, where the stage-1 pair crosses its
+# outputs and reaches them by via stacks alone.
 row = BIAS_BOTTOM + leaves["didt_bias"][1].dbbox().height() + ROW_GAP
 stage1 = place(*leaves["didt_stage1"], pya.DTrans.M90, WEST_MARGIN, row)
-stage2 = place(*leaves["didt_stage2"], pya.DTrans.R0, stage1.box.right + LEAF_GAP, row)
+trim = place(*leaves["didt_trim"], pya.DTrans.R0, stage1.box.right + LEAF_GAP, row)
+stage2 = place(*leaves["didt_stage2"], pya.DTrans.R0, trim.box.right + LEAF_GAP, row)
 follower = place(*leaves["didt_follower"], pya.DTrans.R0, stage2.box.right + LEAF_GAP, row)
 bias = place(*leaves["didt_bias"], pya.DTrans.R180,
              stage2.box.right - leaves["didt_bias"][1].dbbox().width(), BIAS_BOTTOM)
@@ -301,7 +303,9 @@ tap(stage2, "vdd")
 tap(follower, "vdd", [riser(enable_x), riser(vcm_x)],
     limit=pya.DBox(follower.box.left + 14.5, follower.box.bottom, east, follower.box.top))
 tap(bias, "vdd")
+tap(trim, "vdd")
 tap(stage1, "vss")
+tap(trim, "vss")
 tap(stage2, "vss", [riser(bias_riser)])
 tap(follower, "vss", [riser(vcm_x), riser(enable_riser)])
 tap(bias, "vss", [riser(bias_riser)])
@@ -344,8 +348,9 @@ def down_and_across(start, track, end):
 
 
 into_p, into_n = "inp", "inn"
-low = snap(max(stage2.at("inp").y, stage2.at("inn").y) + 2.75)
-high = low + 2 * PAIR_PITCH
+low, high = trim.at("outp").y, trim.at("outn").y
+if low < max(stage2.at("inp").y, stage2.at("inn").y) + 2.0 or high - low < 2 * PAIR_PITCH:
+    raise ValueError("the trim DAC's outputs do not leave room for the stage-1 pair")
 s1p = down_and_across(stage1.at("outp"), low, stage2.at(into_p))
 s1n = down_and_across(stage1.at("outn"), high, stage2.at(into_n))
 s1p = detour(s1p, length(s1n) - length(s1p), stage1.at("outn").x + 8.0, 2.0, -1)
@@ -355,6 +360,7 @@ for points, start, into in (s1p, "outp", into_p), (s1n, "outn", into_n):
     land(stage1, start, "m3")
     stack(*points[1], "m3", "m4", on_leaf=False)
     land(stage2, into, "m4")
+    land(trim, start, "m4")
 
 # stage 2 to the followers
 first_p, first_n = stage2.at("outp"), stage2.at("outn")
@@ -397,6 +403,9 @@ path("m3", [(start.x, start.y), (start.x, trunk_y)], STATIC_WIDTH)
 start = land(bias, "nbias", "m4")
 path("m4", [(start.x, start.y), (start.x, trunk_y)], STATIC_WIDTH)
 stack(start.x, trunk_y, "m3", "m4", on_leaf=False)
+start = land(trim, "nbias", "m3")
+if abs(start.y - trunk_y) > 0.01:
+    raise ValueError("the trim DAC's nbias port is off the trunk")
 
 # VCM
 start, end = land(bias, "vcm", "m3"), land(stage1, "vcm", "m3")
@@ -424,6 +433,11 @@ path("m3", [(enable_x, end.y), (end.x, end.y)], STATIC_WIDTH)
 for x, y in (source.x, enable_y), (clamp_enable.x, enable_y), (enable_x, enable_y), (enable_x, end.y):
     stack(x, y, "m3", "m4", on_leaf=False)
 
+# The trim DAC's enable rises to stage 1's enable row over the DAC.
+start = land(trim, "en", "m4")
+path("m4", [(start.x, start.y), (start.x, end.y)], STATIC_WIDTH)
+stack(start.x, end.y, "m3", "m4", on_leaf=False)
+
 source, end = land(buffers["en_bias"], "X", "m4"), land(bias, "en", "m3")
 path("m4", [(source.x, source.y), (source.x, end.y)], STATIC_WIDTH)
 path("m3", [(source.x, end.y), (end.x, end.y)], STATIC_WIDTH)
@@ -439,6 +453,13 @@ for name, block in buffers.items():
     point = land(block, "A", "m3")
     path("m3", [(point.x, STATIC_WIDTH / 2), (point.x, point.y)], STATIC_WIDTH)
     pin(name, "m3", point.x - STATIC_WIDTH / 2, 0, point.x + STATIC_WIDTH / 2, 0.4)
+
+# TRIM PINS
+# The trim pins leave the DAC northwards on Metal4, over stage 1's enable and vcm rows.
+for bit in range(7):
+    point = land(trim, f"trim{bit}", "m4")
+    path("m4", [(point.x, point.y), (point.x, top_edge - STATIC_WIDTH / 2)], STATIC_WIDTH)
+    pin(f"trim{bit}", "m4", point.x - STATIC_WIDTH / 2, top_edge - 0.4, point.x + STATIC_WIDTH / 2, top_edge)
 
 # OUTLINE
 rect(BOUNDARY, 0, 0, east, top_edge)

@@ -11,7 +11,7 @@ CONFIG = "signoff/didt.toml"
 LEAVES_CONFIG = "build/extraction/didt_leaves.toml"
 OUT = ROOT / "doc" / "extraction.md"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low")
-DRAWN = ("didt_core", "didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp")
+DRAWN = ("didt_core", "didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp", "didt_trim")
 ROWS = {"ac": ("bandwidth", "coil_resonance"), "sens": ("sensitivity",), "noise": ("noise",),
         "linearity": ("nonlinearity",)}
 
