@@ -36,7 +36,7 @@ Review of the plan
      - A sequencer clocked at 100 MHz in power-down draws about 1 uA a flip-flop, and d_cosim draws no current, so the ``pd`` bench cannot see it.
      - breaks pd_current, hidden
      - Power-down current is stated with the clock stopped. The running-clock figure is a separate datasheet line.
-     - Row pd_current of the ``pd`` bench at ff_hot, which holds the sequencer's synthesised netlist on the kit's cell SPICE (0.86 uA of 1.31 uA). The ``pd_clock`` bench gives the datasheet line with the clock running, 28.3 uA with the kit cells extracted (26 uA as their plain SPICE), about 2 uA a flop.
+     - Row pd_current of the ``pd`` bench at ff_hot, which holds the sequencer's synthesised netlist on the kit's extracted cells (0.67 uA of 1.19 uA). The running-clock case is now held by the project's row pd_current_clock_running of the ``pd_clock`` bench at ff_hot, with the sequencer's clock gated in power-down (WR2-2). That row reads 2.85 uA against 2 uA and stands in the pending list, because the kit's clock gate alone draws 1.66 uA with its clock running. Without the gate the macro drew 28.3 uA there.
    * - DR-5
      - A pd pulse shorter than a clock period, or one given with the clock stopped, cleared the outputs but not the slot counter, so ready could rise with the amplifier off.
      - latent
@@ -154,7 +154,7 @@ These cases come from a reading of the specification, the plan and the first bui
 Review of the work beyond the specification
 -------------------------------------------
 
-WR2-1 to WR2-6 come from a reading of the specification, the plan with its section on the work beyond the specification, and the project with four leaves drawn. WR2-1 to WR2-3 belong to the clock gate and the offset trim, which are not built yet and stand in ``signoff/pending``. The other rows were met while the whole macro was drawn. Every run named below is a run of ``signoff run`` on the configuration that it names unless another command is given.
+WR2-1 to WR2-6 come from a reading of the specification, the plan with its section on the work beyond the specification, and the project with four leaves drawn. WR2-4 to WR2-6 were met while the whole macro was drawn, and WR2-1 to WR2-3 with the clock gate and the offset trim. Every run named below is a run of ``signoff run`` on the configuration that it names unless another command is given.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,21 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
      - Severity
      - Fix
      - Covered by
+   * - WR2-1
+     - A trim unit mirrored from nbias moves the output by about twice as much at ff_hot as at ss_cold, while the threshold offset that it trims does not, so five bits cannot give both the range at ss_cold and the residual at ff_hot.
+     - breaks trim_range or trimmed_offset
+     - Six magnitude bits of 0.5u/5u units, sized for the range at ss_cold. The search ends on the nearer of the two codes about zero, and the code is found at the operating temperature.
+     - Rows trimmed_offset (worst 0.53 mV over 10 samples at each of tt, ss_cold, ff_hot and ss_hot_low), trim_range (least 69.3 mV, at ss_cold), sensitivity_trimmed and noise_trimmed of ``signoff/didt.toml``. The drift of a code found at 27 C is recorded by ``make trim-drift``.
+   * - WR2-2
+     - A plain AND of the clock with the inverted sleep makes a rising edge of its own when sleep falls while the clock is high.
+     - breaks seq_bench
+     - The kit's latch-based clock gate sg13g2_lgcp_1, instantiated in the RTL and kept by synthesis and routing. seq_sim releases and enters pd at 20 phases of the clock, each followed by a full wake-up against the reference model, and counts any gated clock edge in power-down.
+     - Rows seq_bench and seq_reset (0 failures, 0 unknown outputs), and the seq_flow rows with the gate in the routed clock path. The same testbench counted 276 failures with a plain AND in place of the gate. The planted slip that ties the gate's enable high is caught by seq_bench (fault seq_clock_ungated_in_pd_logic). Aimed at pd_current_clock_running, it stays in the pending list while that row is unmet.
+   * - WR2-3
+     - Trim pins held high from a vdd_dig below vdd draw current through any gate on vdd that they drive, and an unswitched long-L mirror leaks too, which would take the power-down current at the crossings over 2 uA.
+     - breaks pd_current at the crossings
+     - Each trim pin enters through a NAND2 with the buffered en_amp, whose en PMOS holds its output at vdd in power-down, and every DAC path has an NMOS switch at L = 0.13 um that is off in power-down.
+     - Rows pd_current (1.19 uA at ff_hot) and pd_current_clock_running with every trim pin held high, and the ff, 1.32 V, 105 C crossing with vdd_dig 10% low in ``make crossings``.
    * - WR2-4
      - The budgets of the drawn top level (coil pins 5 fF, pairs 6 fF, outputs 10 fF, nbias 30 fF) cannot be read from the macro's extraction alone, because the leaves' own extractions already hold 14.6 fF on coilp and 85 fF on nbias.
      - budgets unmeasurable as written
@@ -205,3 +220,23 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
      - erodes margin of seq_hold_slack
      - The flow's hold repair margin raised to 0.15 ns. The final hold slack is 0.142 ns (``signoff sim signoff/didt.toml seq_flow``).
      - Row seq_hold_slack of ``signoff/didt.toml``.
+   * - TL-3
+     - The trim DAC as first drawn had PMOS switches with their bodies on vdd. At ss_hot_low the stage-1 outputs sit near 0.71 V, the switches barely turned on, and the range was 44.2 mV against 60 mV (schematic core, trim bench).
+     - breaks trim_range
+     - NMOS switches, driven to vdd by an inverter after each NAND2 (note on the trim DAC's range at ss, 1.08 V, 105 C).
+     - Row trim_range of ``signoff/didt.toml`` at every corner.
+   * - TL-4
+     - The first drawn trim DAC, one row of 63 units 48 um long, could not be placed near the stage-1 pair, which had 1.2 fF of its 6 fF top-level budget left.
+     - breaks the s1 wire budget
+     - The pair's long run moved to Metal4 at 2 um pitch, and the DAC was redrawn 20.2 um wide to stand between stage 1 and stage 2 with its outputs under the pair's tracks (note on the trim DAC's placement). s1p holds 5.43 fF.
+     - ``make wire-budget``, which also holds the DAC's load on each stage-1 output to 10 fF.
+   * - TL-5
+     - With the clock running in power-down, the kit's clock gate draws 1.66 uA through its own clock inverters, and the core leaks 0.51 uA, so the project's 2 uA cannot be met with this gate. Three recorded attempts on the sequencer brought the figure from 3.10 to 2.79 uA before the trim was added (note on the power-down current with the clock running).
+     - misses pd_current_clock_running
+     - None found within the plan. The row is printed as unmet with 2.85 uA.
+     - Row pd_current_clock_running of ``signoff/didt.toml``, listed in ``signoff/pending``.
+   * - LF-3
+     - A planted slip in the trim DAC's layout alone: the sign switch XSN drawn onto outp, the other stage-1 output.
+     - planted fault
+     - Caught by the DAC's LVS, which finds an extra device terminal on outp and one missing on outn (``signoff run signoff/didt_trim.toml``).
+     - ``[[fault]]`` of ``signoff/didt_trim.toml``, fails = "lvs".

@@ -342,7 +342,8 @@ pin("coilp", "m3", 0, outer - SIGNAL_WIDTH / 2, 0.4, outer + SIGNAL_WIDTH / 2)
 pin("coiln", "m3", 0, inner - SIGNAL_WIDTH / 2, 0.4, inner + SIGNAL_WIDTH / 2)
 
 # stage 1 to stage 2
-# The wires leave stage 1 on Metal3 and drop onto stage 2 on Metal4.
+# The wires leave stage 1 on Metal3, cross the trim DAC on Metal4 and drop onto stage 2 on Metal3,
+# so the long run sits high above the leaves' wiring.
 def down_and_across(start, track, end):
     return [(start.x, start.y), (start.x, track), (end.x, track), (end.x, end.y)]
 
@@ -356,10 +357,12 @@ s1n = down_and_across(stage1.at("outn"), high, stage2.at(into_n))
 s1p = detour(s1p, length(s1n) - length(s1p), stage1.at("outn").x + 8.0, 2.0, -1)
 for points, start, into in (s1p, "outp", into_p), (s1n, "outn", into_n):
     route(points[:2])
-    path("m4", points[1:], SIGNAL_WIDTH)
+    path("m4", points[1:-1], SIGNAL_WIDTH)
+    route(points[-2:])
     land(stage1, start, "m3")
     stack(*points[1], "m3", "m4", on_leaf=False)
-    land(stage2, into, "m4")
+    stack(*points[-2], "m3", "m4", on_leaf=False)
+    land(stage2, into, "m3")
     land(trim, start, "m4")
 
 # stage 2 to the followers

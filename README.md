@@ -2,7 +2,7 @@
 
 This is a hard analog macro that measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The monitored supply line runs straight over a spiral pickup coil. The coil's voltage M·di/dt is amplified differentially to 3 mV per mA/ns with a bandwidth above 300 MHz, so the row-start current surge behind row-wise banding is captured with its phase intact. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
-The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. The whole macro, didt_core, is drawn as one cell: the five analog leaves from the kit's PCells and three kit buffers on the control pins, placed and wired by one top-level script. Every bench that instantiates the macro simulates the extraction of that cell.
+The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A 7-bit sign-magnitude DAC on the stage-1 outputs trims the output offset, and the sequencer stops its own clock in power-down. The whole macro, didt_core, is drawn as one cell: the six analog leaves from the kit's PCells and three kit buffers on the control pins, placed and wired by one top-level script. Every bench that instantiates the macro simulates the extraction of that cell.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -12,9 +12,10 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
     Rb              Rb              to vcm, open in power-down
     |                |
   [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
-        ^                   ^                      ^                         |
-        +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+ [didt_clamp]
-  clk, rst_n, pd -> didt_seq -> en_bias, en_amp, clamp_n, ready
+        ^          |        ^                      ^                         |
+        |   [didt_trim] <- trim[6:0], sinks 0 to 63 units from s1p or s1n    [didt_clamp]
+        +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+
+  clk, rst_n, pd -> didt_seq (clock gated in power-down) -> en_bias, en_amp, clamp_n, ready
 ```
 
 ## Results
@@ -121,8 +122,9 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 - The beta multiplier is one row D XM2 XM2 XM1 XM2 XM2 D, so the 1:4 devices share a centroid, and the PMOS mirror units are one row in one NWell with XMPA and XMPB in the middle.
 - The follower pair sits side by side in one orientation with dummies, and the two PMOS headers share an NWell.
 - The clamp's short is drawn as two single-finger halves of each device with outp on the west strip of every half, so both outputs see the same junctions, and its two ties to vss mirror each other.
+- The trim DAC's 63 units stand in three rows with a dummy at each row end. Rows A and C hold the same bits column by column, mirrored about the centre, and row B holds bit 0 in its middle, so every bit's centroid falls on the array's centre and bits 2 to 5 spread over the whole array. Its two sign switches sit mirror-symmetric on each side of bit 0.
 
-`layout/didt_core.py` places the five leaves and three sg13g2_buf_1 cells from the kit's standard-cell GDS and wires them with straight Metal3 and Metal4 over the leaves, reading every port from the leaves' labels. The signal row runs from the coil pins on the west edge through stage 1, stage 2, the followers and the clamp to the outputs on the east edge, and the reference sits under it. Each differential pair runs side by side with equal lengths and the same vias, the shorter wire taking a detour for the difference. nbias is one Metal3 trunk under the signal row, at least 1.8 um from any pair wire. vdd and vss are Metal5 bands that every block taps, with under 4 mV of drop at 2 mA by hand from the kit's sheet resistance. The outline is 133.85 × 60.88 um (8149 um2, within the 10,000 um2 of the plan).
+`layout/didt_core.py` places the six leaves and three sg13g2_buf_1 cells from the kit's standard-cell GDS and wires them with straight Metal3 and Metal4 over the leaves, reading every port from the leaves' labels. The signal row runs from the coil pins on the west edge through stage 1, the trim DAC, stage 2, the followers and the clamp to the outputs on the east edge, and the reference sits under it. The stage-1 pair crosses the DAC on Metal4 right over its two outputs, which it reaches by via stacks alone, and the trim pins leave the DAC northwards on Metal4. Each differential pair runs side by side with equal lengths and the same vias, the shorter wire taking a detour for the difference. nbias is one Metal3 trunk under the signal row, at least 1.8 um from any pair wire. vdd and vss are Metal5 bands that every block taps, with under 4 mV of drop at 2 mA by hand from the kit's sheet resistance. The outline is 156.05 × 60.88 um (9500 um2, within the 10,000 um2 of the plan).
 
 | Pin | Edge | Metal | Position (um) |
 |---|---|---|---|
@@ -132,11 +134,12 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 | coiln | west | Metal3 | y 47.44 |
 | outp | east | Metal3 | y 35.84 |
 | outn | east | Metal3 | y 37.34 |
-| en_bias | south | Metal3 | x 111.71 |
-| en_amp | south | Metal3 | x 113.63 |
-| clamp_n | south | Metal3 | x 115.55 |
+| en_bias | south | Metal3 | x 133.91 |
+| en_amp | south | Metal3 | x 135.83 |
+| clamp_n | south | Metal3 | x 137.75 |
+| trim0 to trim6 | north | Metal4 | x 55.53 to 69.93, 2.4 apart |
 
-`make lef` writes the macro's abstract, `build/lef/didt_core.lef` (CLASS BLOCK, SIZE 133.850 BY 60.880, its nine pins and the obstructions of all other metal), with Magic's `lef write` from the GDS. signoff's lef check of `signoff/didt_core.toml` holds it to the layout.
+`make lef` writes the macro's abstract, `build/lef/didt_core.lef` (CLASS BLOCK, SIZE 156.050 BY 60.880, its sixteen pins and the obstructions of all other metal), with Magic's `lef write` from the GDS. signoff's lef check of `signoff/didt_core.toml` holds it to the layout.
 
 ## Use
 
@@ -145,7 +148,7 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 | `make` | compiles the sequencer for ngspice's d_cosim, synthesises it into `build/seq/didt_seq.spice`, draws the leaves and the macro into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
 | `make test` | what CI runs: the unit tests and the wire budgets, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make seq-netlist` | synthesises the sequencer with the flow's synthesis step and writes its SPICE netlist on the kit's standard cells |
-| `make layout` | draws didt_bias, didt_stage1, didt_stage2, didt_follower and didt_clamp from the kit's PCells, then the macro didt_core (`layout/`) |
+| `make layout` | draws didt_bias, didt_stage1, didt_stage2, didt_follower, didt_clamp and didt_trim from the kit's PCells, then the macro didt_core (`layout/`) |
 | `make lef` | writes the abstract of didt_core with Magic (`scripts/core_lef.tcl`) |
 | `make wire-budget` | extracts didt_core and its leaves and prints each budgeted net's top-level share (`scripts/wire_budget.py`), failing on a budget exceeded |
 | `make crossings` | runs the block benches and the main benches at the crossings of the operating range and writes `doc/crossings.md` (outside CI, about 4 minutes) |
@@ -153,14 +156,15 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 | `make layout-png` | remakes `doc/img/didt_core_layout.png` with KLayout's renderer |
 | `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs, the model's row-start record among them |
 | `make model-sweep` | runs the `model` bench and the ac, noise and sens benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 3 minutes) |
-| `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity and function benches at tt and writes `doc/mismatch.md` (outside CI, about 45 minutes on 3 cores) |
+| `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity, function and trim benches at tt and writes `doc/mismatch.md` (outside CI) |
+| `make trim-drift` | holds the trim code found at 27 C over 10 fixed-seed samples at -40 C and 105 C and writes `doc/trim_drift.md` (outside CI) |
 
 One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corner tt`, and one cell's drawn checks with `signoff run signoff/didt_core.toml --only drc,lvs,pex`.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn cell runs DRC, LVS, extraction and the LEF check. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the six configurations of the drawn cells after it in the order of their names, so each verdict stands on the last line of its own run and the last signoff line that CI prints is that of didt_stage2, followed by the pending list.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn cell runs DRC, LVS, extraction and the LEF check. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the seven configurations of the drawn cells after it in the order of their names, so each verdict stands on the last line of its own run and the last signoff line that CI prints is that of didt_trim, followed by the pending list.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
 - KLayout 0.30 to draw the leaves and the macro, Magic for the macro's LEF, and Magic and Netgen, which signoff runs for extraction and LVS.
@@ -179,7 +183,7 @@ The project needs:
 | `flow/` | the sequencer's OpenROAD flow design: `config.mk`, the SDC with the 100 MHz clock, and the flow's hooks |
 | `benches/` | the ngspice decks (the block benches stage1, stage2, follower and reference among them), the coil model, the sequencer's Icarus testbench, and the linearity fit |
 | `model/` | the model's equations (`didt_model.py`) and the decks of its block runs |
-| `scripts/` | the model's command bench and its sweep, the sequencer's command benches (`seq_sim`, `seq_flow`) and its netlist writer, the macro's LEF script and wire-budget reader, the datasheet plots, the layout picture and the generators of `doc/crossings.md`, `doc/extraction.md` and `doc/mismatch.md` |
+| `scripts/` | the model's command bench and its sweep, the trim search bench and its drift record, the sequencer's command benches (`seq_sim`, `seq_flow`) and its netlist writer, the macro's LEF script and wire-budget reader, the datasheet plots, the layout picture and the generators of `doc/crossings.md`, `doc/extraction.md` and `doc/mismatch.md` |
 | `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn cell, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which includes the sign-off configuration and is not run in CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -10,12 +10,13 @@ The macro measures the slew of a supply current on chip, for the readout of a CM
     Rb              Rb              to vcm, open in power-down
     |                |
   [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
-        ^                   ^                      ^                         |
-        +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+ [didt_clamp]
-  clk, rst_n, pd -> didt_seq -> en_bias, en_amp, clamp_n, ready
+        ^          |        ^                      ^                         |
+        |   [didt_trim] <- trim[6:0], sinks 0 to 63 units from s1p or s1n    [didt_clamp]
+        +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+
+  clk, rst_n, pd -> didt_seq (clock gated in power-down) -> en_bias, en_amp, clamp_n, ready
 ```
 
-The macro is drawn as one cell, didt_core: the reference, both gain stages, the followers and the output clamp from the kit's PCells, and three kit buffers on the control pins, wired by a top-level script. Every figure of the transistors below is simulated on the extraction of that cell (capacitance only). The coil and the supply line are a lumped bench model outside the drawn macro.
+The macro is drawn as one cell, didt_core: the reference, both gain stages, the offset trim DAC, the followers and the output clamp from the kit's PCells, and three kit buffers on the control pins, wired by a top-level script. Every figure of the transistors below is simulated on the extraction of that cell (capacitance only). The coil and the supply line are a lumped bench model outside the drawn macro.
 
 ## Ports
 
@@ -27,6 +28,8 @@ The macro is drawn as one cell, didt_core: the reference, both gain stages, the 
 | en_bias | didt_core | input | starts the reference (high) |
 | en_amp | didt_core | input | starts the stages and followers (high) and releases the tie of the outputs to vss |
 | clamp_n | didt_core | input | shorts outp to outn while low |
+| trim6 | didt_core | input | sign of the offset trim (high raises outp − outn), static, from vdd_dig |
+| trim5 to trim0 | didt_core | input | magnitude of the offset trim in units, trim0 the least significant, static, from vdd_dig |
 | vdd_dig | didt_seq | supply | digital supply of the sequencer, 1.08 to 1.32 V |
 | clk | didt_seq | input | 100 MHz clock |
 | rst_n | didt_seq | input | holds the power-down state while low |
@@ -35,7 +38,7 @@ The macro is drawn as one cell, didt_core: the reference, both gain stages, the 
 
 ## Outline and pins
 
-didt_core is 133.85 × 60.88 um (8149 um2). The signal row runs from the coil pins on the west edge to the outputs on the east edge, the reference lies under it, and the control pins enter on the south edge through the kit buffers. vdd and vss are Metal5 bands across the macro, and every pin is labelled on metal at the edge.
+didt_core is 156.05 × 60.88 um (9500 um2). The signal row runs from the coil pins on the west edge to the outputs on the east edge, the reference lies under it, and the control pins enter on the south edge through the kit buffers. The trim DAC stands between stage 1 and stage 2, and its pins enter on the north edge. vdd and vss are Metal5 bands across the macro, and every pin is labelled on metal at the edge.
 
 | Pin | Edge | Metal | Position (um) |
 |---|---|---|---|
@@ -43,9 +46,10 @@ didt_core is 133.85 × 60.88 um (8149 um2). The signal row runs from the coil pi
 | vss | west | Metal5 | y 21.44 to 30.44 |
 | coilp, coiln | west | Metal3 | y 48.94, 47.44 |
 | outp, outn | east | Metal3 | y 35.84, 37.34 |
-| en_bias, en_amp, clamp_n | south | Metal3 | x 111.71, 113.63, 115.55 |
+| en_bias, en_amp, clamp_n | south | Metal3 | x 133.91, 135.83, 137.75 |
+| trim0 to trim6 | north | Metal4 | x 55.53 to 69.93, 2.4 apart |
 
-The abstract, `build/lef/didt_core.lef`, is written by `make lef` with Magic from the GDS (CLASS BLOCK, the nine pins and the obstructions of all other metal). The top-level wires add at most 4.8 fF to a signal net and 12.2 fF to nbias (`make wire-budget`, README).
+The abstract, `build/lef/didt_core.lef`, is written by `make lef` with Magic from the GDS (CLASS BLOCK, the sixteen pins and the obstructions of all other metal). The top-level wires add at most 5.4 fF to a signal net and 15.8 fF to nbias (`make wire-budget`, README).
 
 ![layout](img/didt_core_layout.png)
 

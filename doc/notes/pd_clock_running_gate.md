@@ -28,3 +28,5 @@ All figures are from `signoff sim signoff/didt.toml pd_clock --corner ff_hot` an
 We keep attempt 3. The sequencer now leaks 0.67 uA in power-down with the clock stopped, against 0.86 uA before the gate.
 
 With the gate's enable tied high (`tests/faults/seq_clock_ungated_in_pd.patch`) the same bench reads 33.7 uA. The fault check can only show this as a catch once the row is met on the good design.
+
+The figures above were taken before the offset trim was added. With the trim DAC in the drawn macro and every trim pin held high, the core leaks 0.51 uA in power-down, so the same benches read 1.19 uA with the clock stopped and 2.85 uA with it running (`signoff sim signoff/didt.toml pd_clock pd --corner ff_hot`). The row stays in the pending list with 2.85 uA.
