@@ -27,6 +27,7 @@ COMPARED = [
     ("Output noise 1 to 300 MHz at 105 C (mV rms)", "noise_mv_rms", "noise.vn_mv_rms", "noise bench, whole macro"),
     ("Sensitivity (mV/(mA/ns))", "sens_mv_per_ma_ns", "transistor_mv_per_ma_ns",
      "sens deck through didt_core in the model bench"),
+    ("Trim range, code +63 less code -63 (mV)", "trim_range_mv", "trim.range_mv", "trim bench, whole macro"),
 ]
 
 # MODEL PARAMETERS
@@ -44,7 +45,12 @@ PARAMETERS = [
     ("Stage 2 offset sigma, input-referred (mV)", "stage2_offset_sigma_mv"),
     ("Follower offset sigma, input-referred (mV)", "follower_offset_sigma_mv"),
     ("Input noise at 100 MHz, at the coil's open-circuit voltage (nV/rtHz)", "input_noise_nv"),
+    ("Trim unit current at full code (uA)", "trim_unit_ua"),
+    ("Stage 1 output node resistance (ohm)", "stage1_output_ohm"),
+    ("Trim step at the output (mV a code)", "trim_step_mv"),
+    ("Trim residual bound, half a step (mV)", "trim_residual_mv"),
     ("Rebuilt current, rms error after the steps (mA)", "rebuild_rms_ma"),
+    ("Rebuilt current with the trimmed offset, rms error (mA)", "rebuild_trimmed_rms_ma"),
     ("Sensitivity error against the transistors (%)", "sens_error_pct"),
 ]
 
@@ -99,7 +105,7 @@ def corner_figures(corner, out, jobs):
     model_out = out / f"model_{corner}"
     macro_out = out / f"macro_{corner}"
     commands = [simulate(["model"], corner, model_out, jobs),
-                simulate(["ac", "noise", "sens"], corner, macro_out, jobs)]
+                simulate(["ac", "noise", "sens", "trim"], corner, macro_out, jobs)]
     # A relative out folder is the project's, where signoff runs.
     model = printed(ROOT / model_out / "spec" / "model" / corner / "command.log")
     spec = ROOT / macro_out / "spec"
@@ -108,6 +114,7 @@ def corner_figures(corner, out, jobs):
     transistors["ac.bw_mhz"] = printed(spec / "ac" / corner / "run.log", {"bw_mhz"})["bw_mhz"]
     transistors["noise.vn_mv_rms"] = printed(spec / "noise" / f"{corner}_temp_105" / "run.log",
                                              {"vn_mv_rms"})["vn_mv_rms"]
+    transistors["trim.range_mv"] = printed(spec / "trim" / corner / "command.log", {"range_mv"})["range_mv"]
     transistors["sens.offset_sigma_mv"] = sigma
     transistors["sens.samples"] = count
     return model, transistors, commands

@@ -20,7 +20,7 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
 
 ## Results
 
-The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23: `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner before the planted faults. Every row was met, and signoff labels each one "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. The specification's rows are all built. The project's rows for the offset trim are not, and the row for the power-down current with the clock running is built but not met. They stand in `signoff/pending`.
+The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23 (`signoff run signoff/didt.toml`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF OPEN: every row was met but the project's row pd_current_clock_running, which stands in `signoff/pending` with its planted fault. Only a last line of SIGNOFF PASS is signed off, so this configuration is not. signoff labels every other row "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built and met.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
@@ -30,74 +30,90 @@ The figures below come from one sign-off run of `signoff/didt.toml` in the work 
 | wake_settle_mismatch (project row) | at most 5 mV | | | | | 0.00 at every corner | met |
 | ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | | met |
 | sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | | met |
-| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.88 to 2.96 at tt | met |
-| sensitivity_mismatch_extremes (project row) | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.70 to 2.81 at ss_cold, 2.87 to 2.93 at ff_hot, 2.48 to 2.54 at ss_hot_low | met |
-| bandwidth | at least 300 MHz | 841 | 708 | 984 | 711 | | met |
-| coil_resonance | at least 1.5 GHz | 2.42 | 2.55 | 2.27 | 2.48 | | met |
-| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.52 | | met |
-| nonlinearity_mismatch | at most 2% of full scale | | | | | 0.40 to 0.49 at tt | met |
-| nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 1.05 to 1.26 at ss_cold, 0.37 to 0.46 at ff_hot, 0.52 to 0.71 at ss_hot_low | met |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.84 to 3.00 at tt | met |
+| sensitivity_mismatch_extremes (project row) | 2.25 to 3.75 mV/(mA/ns) | | | | | 2.64 to 2.86 at ss_cold, 2.85 to 2.95 at ff_hot, 2.45 to 2.56 at ss_hot_low | met |
+| sensitivity_trimmed (project row), trim code +63 and −63 | 2.25 to 3.75 mV/(mA/ns) | 2.91 | 2.75 | 2.88 | 2.50 | | met |
+| bandwidth | at least 300 MHz | 833 | 701 | 948 | 705 | | met |
+| coil_resonance | at least 1.5 GHz | 2.43 | 2.56 | 2.29 | 2.49 | | met |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.55 | | met |
+| nonlinearity_mismatch | at most 2% of full scale | | | | | 0.38 to 0.51 at tt | met |
+| nonlinearity_mismatch_extremes (project row) | at most 2% of full scale | | | | | 0.91 to 1.34 at ss_cold, 0.33 to 0.46 at ff_hot, 0.49 to 0.63 at ss_hot_low | met |
 | noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | | met |
+| noise_trimmed (project row), trim code +63 and −63, 105 C | at most 1 mV rms | 0.37 | 0.36 | 0.37 | 0.36 | | met |
+| trimmed_offset (project row), output offset at the code found | at most 1 mV | | | | | worst 0.39 at tt, 0.25 at ss_cold, 0.53 at ff_hot, 0.35 at ss_hot_low | met |
+| trim_range (project row), code +63 less code −63 | at least 60 mV | 104.0 | 69.3 | 141.0 | 96.0 | | met |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | | met |
+| pd_current, clock stopped, core and sequencer, every trim pin high | at most 2 uA | | | 1.19 | | | met |
+| pd_current_clock_running (project row), 100 MHz clock running | at most 2 uA | | | 2.85 | | | missed, in `signoff/pending` |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | | met |
 | seq_bench, failures | 0 | 0 | | | | | met, Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | | met, Icarus |
 | model_agreement, model against the transistors | at most 5% | 0.26 | | | | | met, model against the extracted macro |
 | model_sensitivity, predicted from block runs | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | | met, model from extracted block runs |
-| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.75, 0.142 | | | | | met, OpenROAD flow |
+| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.82, 0.148 | | | | | met, OpenROAD flow |
 | seq_route, detailed-route violations | 0 | 0 | | | | | met, OpenROAD flow |
-| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 40.5 to 63.2 at tt | met |
-| current_rebuild (stretch) | at most 5 mA rms | 3.77 | | | | | met, model (`make model-sweep`) |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 43.2 to 58.4 at tt | met |
+| current_rebuild (stretch) | at most 5 mA rms | 3.80 | | | | | met, model from extracted block runs |
 
-The model's block decks gained the top level's own wiring after that run, and the model rows were run again by `make model-sweep` (`doc/model.md`, same day): model_agreement and model_sensitivity kept their figures, and current_rebuild moved from 3.68 to 3.77 mA rms, the figure given. The same sign-off run caught all three planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95) and the slot counter left running in power-down (seq_bench, 70 failures).
+The same sign-off run caught four planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95), the slot counter not cleared by pd (seq_bench, 241 failures) and the clock gate's enable tied high (seq_bench, 79 failures). The last slip is also aimed at pd_current_clock_running, which cannot show a catch while the good design misses it, so that fault stands in `signoff/pending` too.
 
-The settling figures are 0.00 mV because the differential output has stopped moving, to the solver's resolution, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
+The settling figures are 0.00 mV because the differential output has stopped moving, to within about 1 uV, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
-Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.46 uA) and the synthesised sequencer (0.86 uA), with the clock stopped. The sequencer now gates its own clock in power-down. With the 100 MHz clock left running the macro draws 2.79 uA at ff_hot, against 28.3 uA before the gate (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`). The project's row pd_current_clock_running holds this figure to 2 uA and is not met, because the clock gate alone draws 1.66 uA (`doc/notes/pd_clock_running_gate.md`).
+Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.51 uA) and the synthesised sequencer (0.67 uA), with the clock stopped and every trim pin held high. The sequencer gates its own clock in power-down. With the 100 MHz clock left running the macro draws 2.85 uA at ff_hot, against 28.3 uA before the gate. pd_current_clock_running is not met because the kit's clock gate alone draws 1.66 uA through its own clock inverters (note on the power-down current with the clock running, in `doc/notes/`). Three recorded attempts on the sequencer brought the figure from 3.10 to 2.79 uA before the trim DAC added its 0.05 uA of leakage.
+
+The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 0.4%.
 
 ### Drawn cells
 
-Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. The benches' control drivers are the kit's buffer layout extracted in every configuration. `signoff run` of each of the six configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
+Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. The trim DAC's bench drives two loads like stage 1's from the real reference. The benches' control drivers are the kit's buffer layout extracted in every configuration. `signoff run` of each of the seven configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
-| didt_core | 8149 | 636 | core_gain, coil pins to outputs at 10 MHz | 2.44 to 4.07 | 3.01 to 3.18 |
+| didt_core | 9500 | 770 | core_gain, coil pins to outputs at 10 MHz | 2.44 to 4.07 | 3.01 to 3.18 |
 | didt_bias | 2068 | 169 | reference_unit, current of one tail unit | 10 to 50 uA | 15.5 to 40.4 uA |
 | didt_stage1 | 1624 | 184 | stage1_gain, loaded by stage 2 | 2.0 to 2.9 | 2.37 to 2.46 |
+| didt_trim | 601 | 118 | trim_full_scale, current at code ±63 into stage-1 loads | 22.4 to 110 uA | 24.2 to 62.2 uA |
 | didt_stage2 | 710 | 75 | stage2_gain, loaded by the followers | 1.3 to 1.8 | 1.50 to 1.54 |
 | didt_follower | 733 | 65 | follower_gain into 300 fF | 0.78 to 0.95 | 0.84 to 0.85 |
 | didt_clamp | 97 | 14 | clamp_short, outp to outn with clamp_n low | at most 600 ohm | 98 to 326 ohm |
 
-The limits of core_gain are the specification's sensitivity window over the coil's M of 0.922 nH. The limit of clamp_short is the two followers' output resistance in series (2 × 300 ohm), so the clamp takes at least half of a differential drive. didt_core's configuration also checks its LEF, and catches a planted slip in the top-level layout alone, stage 2's nbias tap left off the trunk (`tests/faults/core_layout_stage2_nbias_open.patch`), by LVS. The stage-2 layout slip of `signoff/didt_stage2.toml` is caught there in the same way.
+The limits of core_gain are the specification's sensitivity window over the coil's M of 0.922 nH. The limit of clamp_short is the two followers' output resistance in series (2 × 300 ohm), so the clamp takes at least half of a differential drive. The limits of trim_full_scale are ±33 mV at ss_cold and 2 mV a code at ff_hot, both at the stage-1 node's transfer to the output. didt_core's configuration also checks its LEF, and catches a planted slip in the top-level layout alone, stage 2's nbias tap left off the trunk (`tests/faults/core_layout_stage2_nbias_open.patch`), by LVS. The stage-2 layout slip of `signoff/didt_stage2.toml` and the trim DAC's sign switch drawn onto the other stage-1 output (`tests/faults/layout_trim_sign_to_outp.patch`, `signoff/didt_trim.toml`) are caught there in the same way.
 
 ### Top-level wiring
 
-Each wire budget is the top level's own share of a net, its capacitance in the macro's extraction less the leaves' own extracted capacitance on the ports that it joins. `make wire-budget`, a step of `make test`, extracts didt_core and the five leaves with `signoff extract` and prints both numbers (work tree, 2026-12-23):
+Each wire budget is the top level's own share of a net, its capacitance in the macro's extraction less the leaves' own extracted capacitance on the ports that it joins. `make wire-budget`, a step of `make test`, extracts didt_core and the six leaves with `signoff extract` and prints both numbers (work tree, 2026-12-23):
 
 | Net | Macro (fF) | Leaves' own (fF) | Top level (fF) | Budget (fF) |
 |---|---|---|---|---|
-| coilp | 19.02 | 14.65 | 4.37 | 5 |
-| coiln | 18.49 | 15.54 | 2.96 | 5 |
-| s1p | 20.11 | 15.28 | 4.83 | 6 |
-| s1n | 21.36 | 16.91 | 4.45 | 6 |
-| s2p | 10.92 | 8.42 | 2.49 | 6 |
-| s2n | 10.69 | 8.10 | 2.59 | 6 |
+| coilp | 19.06 | 14.65 | 4.41 | 5 |
+| coiln | 18.49 | 15.54 | 2.95 | 5 |
+| s1p | 21.23 | 15.75 | 5.48 | 6 |
+| s1n | 22.90 | 17.42 | 5.48 | 6 |
+| s2p | 10.94 | 8.42 | 2.52 | 6 |
+| s2n | 10.72 | 8.10 | 2.62 | 6 |
 | outp | 19.08 | 16.65 | 2.43 | 10 |
 | outn | 19.59 | 17.11 | 2.47 | 10 |
-| nbias | 97.50 | 85.33 | 12.17 | 30 |
+| nbias | 145.01 | 129.24 | 15.77 | 30 |
+
+The trim DAC's load on each stage-1 output is its own capacitance on the port plus the net's whole top-level share, because the extraction does not tell the DAC's via stacks from the pair's own wires:
+
+| Stage-1 output | DAC's own (fF) | Top level (fF) | DAC load (fF) | Budget (fF) |
+|---|---|---|---|---|
+| s1p | 0.47 | 5.48 | 5.95 | 10 |
+| s1n | 0.51 | 5.48 | 5.99 | 10 |
 
 The top-level wiring costs about 5% of bandwidth and under 1% of coil resonance against the extracted leaves in the core's schematic, and moves sensitivity, noise and nonlinearity by 0.3% or less (`doc/extraction.md`).
 
 ### Other records
 
 Each is made by its own make target outside CI and names its runs:
-- `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`). No entry missed.
+- `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`), the pd bench with every trim pin held high from a vdd_dig 10% below vdd among them. @@CROSSINGS@@
 - `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, on the schematic, with the leaves extracted in the core's schematic, and with the whole macro extracted (`make extraction-table`). Against the schematic, the drawn macro loses about 20% of bandwidth and 3 to 7% of coil resonance, and the other figures move by 2.1% or less but nonlinearity at ss_hot_low (-8%).
 - `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
 - `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes).
-- `doc/mismatch.md`: sens, linearity and the wake-up's final offset over 100 fixed-seed samples at tt (`make mismatch`, about 45 minutes on 3 cores). Every sample meets its row, and the untrimmed output offset has a sigma of 5.6 mV.
+- `doc/mismatch.md`: sens, linearity, the wake-up's final offset and the trim search over 100 fixed-seed samples at tt (`make mismatch`). @@MISMATCH@@
+- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). @@DRIFTREADME@@
 
 The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 
@@ -105,7 +121,7 @@ The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing,
 
 `model/didt_model.py` holds the model as equations. The coil gives M·di/dt with M = K·√(L1·L2), read from `benches/coil.spice`, and is loaded by the input resistance and capacitance of stage 1. Each gain stage is gm·RL / (1 + (gm + gmb)·Rs + (RL + Rs)·gds), with Rs half the degeneration resistor in parallel with the tail, and the followers are gm / (gm + gmb + gds + gds of the load). Each stage has one pole at the bandwidth of its block response. The untrimmed offset of each stage is summed in power through the gains, and the output noise is the chain's input-referred noise times the model's transfer.
 
-The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks add the top level's own capacitance on each net of the chain, read from the drawn macro's extraction in the same netlist as in `make wire-budget`. The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset. The offset is averaged over the 200 ns before each step and subtracted. Most of the 3.8 mA rms error at tt (`doc/model.md`) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
+The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner from block runs. Its decks (`model/`) wire the leaves directly, each loaded by the next, and not through didt_core. They read gm, gmb, gds and the rppd resistances at the operating point, the AC response of each stage, the input admittance, .noise at 105 C with the sparse solver, and eight fixed-seed DC samples with the kit's mismatch sections for the offset. The same command runs the sens deck through the drawn didt_core and prints the model's error against it. A slip drawn inside a leaf reaches the block decks and the macro alike, so it moves the model's own figure: the planted slip `tests/faults/core_stage1_degeneration_quarter.patch`, stage 1's degeneration resistor at a quarter length in the schematic and the layout, gives 3.95 mV/(mA/ns) and is caught by model_sensitivity (run above). The block decks add the top level's own capacitance on each net of the chain, read from the drawn macro's extraction in the same netlist as in `make wire-budget`. The model also predicts the trim step from the DAC's unit current at full code, the stage-1 output node's resistance and the gains after it, and with it the range and the residual bound of half a step. At tt it gives a range of 104.3 mV against 104.0 mV from the trim bench. The current is rebuilt in Python by integrating the model's output, with noise at 105 C and a drawn offset, untrimmed or at the trimmed residual. The offset is averaged over the 200 ns before each step and subtracted, so the trim leaves the rebuild's error unchanged. Most of the 3.8 mA rms error at tt (`doc/model.md`) is the model chain's delay of about 0.4 ns through the 2 ns edges, not noise.
 
 ## Sequencer
 

@@ -1,6 +1,6 @@
 # di/dt monitor datasheet
 
-The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 841 MHz (extracted macro, sens and ac benches of the sign-off run named under Results), so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
+The macro measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The supply line runs straight over a spiral pickup coil, and the voltage that it induces, M·di/dt with M = 0.92 nH, drives a two-stage differential amplifier and a pair of source followers. The output reads 2.92 mV per mA/ns at tt, with a bandwidth of 833 MHz (extracted macro, sens and ac benches of the sign-off run named under Results), so the row-start surge of the sensor is seen with its phase intact. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -81,7 +81,7 @@ The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row
 
 ## Results
 
-Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23, `signoff run signoff/didt.toml --only faults`, whose clean pass runs every row at every corner. Every row was met, and signoff labels each one "met", with no block on the schematic. The model's block decks gained the top level's own wiring after that run, so the current_rebuild figure comes from the model bench of `make model-sweep` (`doc/model.md`), in which model_agreement and model_sensitivity kept their figures. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23 (`signoff run signoff/didt.toml`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF OPEN, because the project's row pd_current_clock_running is missed and stands in the pending list with its fault. Every other row was met, and signoff labels each one "met", with no block on the schematic. Mismatch rows take 10 fixed-seed samples at each corner that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|
@@ -91,41 +91,73 @@ Every row of the specification, with the project's own rows marked. The figures 
 | wake_settle_mismatch (project) | at most 5 mV | 0.00 | 0.00 | 0.00 | 0.00 | extracted macro, worst of 10 samples |
 | ready after enable | at most 1000 ns | 692 | 692 | 692 | 692 | extracted macro |
 | sensitivity, ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) | 2.92 | 2.76 | 2.90 | 2.51 | extracted macro |
-| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | 2.88 to 2.96 | | | | extracted macro, 10 samples |
-| sensitivity_mismatch_extremes (project) | 2.25 to 3.75 mV/(mA/ns) | | 2.70 to 2.81 | 2.87 to 2.93 | 2.48 to 2.54 | extracted macro, 10 samples |
-| bandwidth | at least 300 MHz | 841 | 708 | 984 | 711 | extracted macro |
-| coil_resonance | at least 1.5 GHz | 2.42 | 2.55 | 2.27 | 2.48 | extracted macro |
-| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.52 | extracted macro |
-| nonlinearity_mismatch | at most 2% of full scale | 0.40 to 0.49 | | | | extracted macro, 10 samples |
-| nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 1.05 to 1.26 | 0.37 to 0.46 | 0.52 to 0.71 | extracted macro, 10 samples |
+| sensitivity_mismatch | 2.25 to 3.75 mV/(mA/ns) | 2.84 to 3.00 | | | | extracted macro, 10 samples |
+| sensitivity_mismatch_extremes (project) | 2.25 to 3.75 mV/(mA/ns) | | 2.64 to 2.86 | 2.85 to 2.95 | 2.45 to 2.56 | extracted macro, 10 samples |
+| sensitivity_trimmed (project), code +63 and −63 | 2.25 to 3.75 mV/(mA/ns) | 2.91 | 2.75 | 2.88 | 2.50 | extracted macro, both signs |
+| bandwidth | at least 300 MHz | 833 | 701 | 948 | 705 | extracted macro |
+| coil_resonance | at least 1.5 GHz | 2.43 | 2.56 | 2.29 | 2.49 | extracted macro |
+| nonlinearity over ±60 mA/ns | at most 2% of full scale | 0.39 | 1.00 | 0.35 | 0.55 | extracted macro |
+| nonlinearity_mismatch | at most 2% of full scale | 0.38 to 0.51 | | | | extracted macro, 10 samples |
+| nonlinearity_mismatch_extremes (project) | at most 2% of full scale | | 0.91 to 1.34 | 0.33 to 0.46 | 0.49 to 0.63 | extracted macro, 10 samples |
 | noise, 1 to 300 MHz at 105 C | at most 1 mV rms | 0.36 | 0.36 | 0.36 | 0.36 | extracted macro |
+| noise_trimmed (project), code +63 and −63 | at most 1 mV rms | 0.37 | 0.36 | 0.37 | 0.36 | extracted macro, both signs |
+| trimmed_offset (project), residual after the search | at most 1 mV | 0.39 | 0.25 | 0.53 | 0.35 | extracted macro, worst of 10 samples |
+| trim_range (project), code +63 less code −63 | at least 60 mV | 104.0 | 69.3 | 141.0 | 96.0 | extracted macro |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted macro |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.31 | | extracted macro, synthesised sequencer on the kit's extracted cells |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.19 | | extracted macro, synthesised sequencer on the kit's extracted cells, every trim pin high |
+| pd_current_clock_running (project), 100 MHz clock running | at most 2 uA | | | 2.85, missed | | same, in `signoff/pending` |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted macro |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | extracted reference |
 | model_agreement, model against transistors | at most 5% | 0.26 | | | | model against the extracted macro |
 | model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model from block runs of the extracted leaves |
 | seq_bench, failures | 0 | 0 | | | | Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | Icarus |
-| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.75 | | | | OpenROAD flow |
-| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.142 | | | | OpenROAD flow, 8 ps short of the flow's 0.15 ns repair margin |
+| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.82 | | | | OpenROAD flow |
+| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.148 | | | | OpenROAD flow, 2 ps short of the flow's 0.15 ns repair margin |
 | seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow |
-| supply_rejection at 10 MHz (stretch) | at least 20 dB | 40.5 to 63.2 | | | | extracted macro, 10 samples |
-| current_rebuild (stretch) | at most 5 mA rms | 3.77 | | | | model, `make model-sweep` |
+| supply_rejection at 10 MHz (stretch) | at least 20 dB | 43.2 to 58.4 | | | | extracted macro, 10 samples |
+| current_rebuild (stretch) | at most 5 mA rms | 3.80 | | | | model from block runs of the extracted leaves |
 
-Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to the solver's resolution, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing.
+Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to within about 1 uV, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. At the largest trim code the sensitivity is within 0.4% of its untrimmed value at every corner, and the two signs agree to 0.1%.
 
-The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 5.6 mV and a worst sample of +15.7 mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The same seeds gave 6.5 mV before the macro was drawn, because in the flat extraction each seed's draws fall on other devices, so the two are separate estimates of one spread. Over the same samples the sensitivity has a mean of 2.91 mV/(mA/ns), a sigma of 0.044 and a lowest sample of 2.81, and the nonlinearity stays below 0.58%.
+The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of @@MISMATCH_SIGMA@@ mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The trim search run on each of those samples leaves a residual of at most @@MISMATCH_RESIDUAL@@ mV.
 
 ## Power
 
 | Case | vdd | vdd_dig | Total | Run |
 |---|---|---|---|---|
 | Active, tt, 1.2 V, 27 C | 1.62 mA | | 1.95 mW | extracted macro, power bench of the sign-off run |
-| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.46 uA | 0.67 uA | 1.13 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd --corner ff_hot` |
-| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.46 uA | 2.34 uA | 2.79 uA | extracted macro and synthesised sequencer, `signoff sim signoff/didt.toml pd_clock --corner ff_hot` |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.51 uA | 0.67 uA | 1.19 uA | extracted macro and synthesised sequencer, pd bench of the sign-off run |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.51 uA | 2.34 uA | 2.85 uA | the same, pd_clock bench of the sign-off run |
+| Power-down, 100 MHz clock running, before the clock gate | 0.46 uA | 27.8 uA | 28.3 uA | the same bench on the earlier design, ungated and without the trim DAC (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`, 2026-12-23) |
 
-In power-down the specification's 2 uA holds with the clock stopped. The sequencer is its synthesised netlist (the flow's own synthesis, 40 cells with 11 flops and the clock gate) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. Only the clock gate sees the clock then, and its own clock inverters draw 1.66 uA of the sequencer's figure. The project's row for this case (pd_current_clock_running, at most 2 uA) is therefore not met (`doc/notes/pd_clock_running_gate.md`). Without the gate the macro drew 28.3 uA here. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
+In power-down the specification's 2 uA holds with the clock stopped. Both power-down benches hold every trim pin high from vdd_dig, because the pins keep their code in power-down. The sequencer is its synthesised netlist (the flow's own synthesis, 40 cells with 11 flops and the clock gate) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. Only the clock gate sees the clock then, and its own clock inverters draw 1.66 uA of the sequencer's figure. The project's row for this case (pd_current_clock_running, at most 2 uA) is therefore not met (note on the power-down current with the clock running). The last line is kept for comparison. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
+
+## Offset trim
+
+didt_trim sinks a binary-weighted current from one stage-1 output, chosen by the sign, so the differential output moves by a fixed step a code. Its 63 units (NMOS of 0.5/5 um, each its own instance) mirror nbias, so the step follows the reference current and roughly doubles from ss_cold to ff_hot. Each trim pin enters through a NAND2 with the buffered en_amp on vdd, whose enable PMOS holds the gate's output at vdd in power-down. A pin held high from a vdd_dig below vdd then draws nothing, and the pins keep their code in power-down. An inverter after each NAND2 drives an NMOS switch at L = 0.13 um in series with every unit path, so every path is open in power-down.
+
+| Code | trim6 | trim5 to trim0 | Current | Differential output |
+|---|---|---|---|---|
+| 0 | either | 0 | none | untrimmed |
+| +1 to +63 | 1 | the magnitude | sunk from s1n | raised by the magnitude times the step |
+| −1 to −63 | 0 | the magnitude | sunk from s1p | lowered by the magnitude times the step |
+
+| Corner | Step a code (mV) | Range, +63 less −63 (mV) | Residual after the search (mV) | Full-scale current (uA) |
+|---|---|---|---|---|
+| tt | 0.83 | 104.0 | 0.39 | 40.0 |
+| ss_cold | 0.55 | 69.3 | 0.25 | 24.2 |
+| ff_hot | 1.12 | 141.0 | 0.53 | 62.2 |
+| ss_hot_low | 0.76 | 96.0 | 0.35 | |
+
+The step is the range over 126 codes and the residual is the worst of 10 fixed-seed samples, both from the trim bench of the sign-off run. The full-scale current is that of the DAC alone into two loads like stage 1's (`signoff run signoff/didt_trim.toml`, row trim_full_scale, not run at ss_hot_low).
+
+The code is found at the operating temperature, at test or in a blanking interval with the line current steady, by a search of eight operating points:
+1. Read outp − outn at code 0 and set the sign that opposes it.
+2. Set the magnitude bits from trim5 down to trim0, keeping each bit while the output has not crossed zero.
+3. End on the nearer to zero of the code found and the next magnitude up, which is always the last code tried with its bit dropped.
+
+The residual is then at most half a step. A code found at 27 C and held at −40 C or 105 C moves the output by @@DRIFT@@ (`doc/trim_drift.md`, `make trim-drift`, tt process and supply), because the step follows the reference current over temperature while the offset it cancels does not. A code should therefore be found again when the temperature has moved.
 
 ## Curves
 
@@ -159,7 +191,8 @@ The model is built from these equations:
 - Sensitivity: S = M·R_in/(R_in + R2)·A1·A2·Af.
 - Untrimmed offset: σ_out² = Af²·(σf² + A2²·(σ2² + A1²·σ1²)), each stage's σ referred to its input from eight fixed-seed DC runs of the chain with the kit's mismatch sections.
 - Output noise: the chain's input-referred noise from .noise at 105 C times the model's transfer.
-- Rebuilt current: the integral of (v − v̄k)/S from the start of each 200 ns reference window, where v̄k is the output averaged over that window.
+- Trim step: dV = I_u·R_1·A2·Af, with I_u the mean unit current at full code read at the DAC's units and R_1 = RL in parallel with r_o·(1 + (gm + gmb)·Rs) + Rs, the stage-1 output node. The range is 2·63·dV and the residual after the search at most dV/2.
+- Rebuilt current: the integral of (v − v̄k)/S from the start of each 200 ns reference window, where v̄k is the output averaged over that window. With the trim, the offset is the residual bound dV/2 in place of a draw of the untrimmed sigma.
 
 The plain formula of the plan, A = RL/((1+η)·Rdeg/2 + 1/gm), leaves out two terms that matter here. The rppd loads must be taken with their contacts (70 ohm at w = 1u, the difference of the kit's r_dc and r_ac for a stage-2 load at the operating point of the model bench's block run at tt), and the tail's impedance (19.8 kohm a side in stage 2 in the same run, against 0.7 kohm of Rdeg/2) is worth 2% of gain.
 
