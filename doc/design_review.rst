@@ -179,7 +179,7 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
      - Trim pins held high from a vdd_dig below vdd draw current through any gate on vdd that they drive, and an unswitched long-L mirror leaks too, which would take the power-down current at the crossings over 2 uA.
      - breaks pd_current at the crossings
      - Each trim pin enters through a NAND2 with the buffered en_amp, whose en PMOS holds its output at vdd in power-down, and every DAC path has an NMOS switch at L = 0.13 um that is off in power-down.
-     - Rows pd_current (1.19 uA at ff_hot) and pd_current_clock_running with every trim pin held high, and the ff, 1.32 V, 105 C crossing with vdd_dig 10% low in ``make crossings``.
+     - Rows pd_current (1.19 uA at ff_hot) and pd_current_clock_running with every trim pin held high, and the ff, 1.32 V, 105 C crossing with vdd_dig 10% low in ``make crossings`` (1.12 uA, ``doc/crossings.md``).
    * - WR2-4
      - The budgets of the drawn top level (coil pins 5 fF, pairs 6 fF, outputs 10 fF, nbias 30 fF) cannot be read from the macro's extraction alone, because the leaves' own extractions already hold 14.6 fF on coilp and 85 fF on nbias.
      - budgets unmeasurable as written

@@ -108,12 +108,12 @@ The top-level wiring costs about 5% of bandwidth and under 1% of coil resonance 
 ### Other records
 
 Each is made by its own make target outside CI and names its runs:
-- `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`), the pd bench with every trim pin held high from a vdd_dig 10% below vdd among them. @@CROSSINGS@@
-- `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, on the schematic, with the leaves extracted in the core's schematic, and with the whole macro extracted (`make extraction-table`). Against the schematic, the drawn macro loses about 20% of bandwidth and 3 to 7% of coil resonance, and the other figures move by 2.1% or less but nonlinearity at ss_hot_low (-8%).
+- `doc/crossings.md`: the block benches and the whole-macro sens, ac, linearity, noise, bias_start and pd benches at the crossings of the operating range (`make crossings`), the pd bench with every trim pin held high from a vdd_dig 10% below vdd among them, which reads 1.12 uA. No entry missed.
+- `doc/extraction.md`: bandwidth, coil resonance, sensitivity, noise and nonlinearity at each corner, on the schematic, with the leaves extracted in the core's schematic, and with the whole macro extracted (`make extraction-table`). Against the schematic, the drawn macro loses about 20% of bandwidth and 4 to 7% of coil resonance, and the other figures move by 2.1% or less but nonlinearity at ss_hot_low (-4.7%).
 - `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
-- `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 3 minutes).
-- `doc/mismatch.md`: sens, linearity, the wake-up's final offset and the trim search over 100 fixed-seed samples at tt (`make mismatch`). @@MISMATCH@@
-- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). @@DRIFTREADME@@
+- `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 7 minutes).
+- `doc/mismatch.md`: sens, linearity, the wake-up's final offset and the trim search over 100 fixed-seed samples at tt (`make mismatch`, about an hour on 3 cores). Every sample meets its row. The untrimmed output offset has a sigma of 5.9 mV, and the trim leaves at most 0.43 mV.
+- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). The held code moves the output by 0.71 mV sigma at 105 C and 1.42 mV at most.
 
 The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 
@@ -168,10 +168,10 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 | `make lef` | writes the abstract of didt_core with Magic (`scripts/core_lef.tcl`) |
 | `make wire-budget` | extracts didt_core and its leaves and prints each budgeted net's top-level share (`scripts/wire_budget.py`), failing on a budget exceeded |
 | `make crossings` | runs the block benches and the main benches at the crossings of the operating range and writes `doc/crossings.md` (outside CI, about 4 minutes) |
-| `make extraction-table` | writes `doc/extraction.md`, schematic, extracted leaves and extracted macro (outside CI, about 6 minutes) |
+| `make extraction-table` | writes `doc/extraction.md`, schematic, extracted leaves and extracted macro (outside CI, about 8 minutes) |
 | `make layout-png` | remakes `doc/img/didt_core_layout.png` with KLayout's renderer |
 | `make plots` | remakes the datasheet curves in `doc/img/` from `signoff sim` runs, the model's row-start record among them |
-| `make model-sweep` | runs the `model` bench and the ac, noise and sens benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 3 minutes) |
+| `make model-sweep` | runs the `model` bench and the ac, noise, sens and trim benches at tt, ss_cold and ff_hot and writes `doc/model.md` (outside CI, about 7 minutes) |
 | `make mismatch` | runs 100 fixed-seed mismatch samples of the sens, linearity, function and trim benches at tt and writes `doc/mismatch.md` (outside CI) |
 | `make trim-drift` | holds the trim code found at 27 C over 10 fixed-seed samples at -40 C and 105 C and writes `doc/trim_drift.md` (outside CI) |
 

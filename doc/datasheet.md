@@ -120,7 +120,7 @@ Every row of the specification, with the project's own rows marked. The figures 
 
 Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to within about 1 uV, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. At the largest trim code the sensitivity is within 0.4% of its untrimmed value at every corner, and the two signs agree to 0.1%.
 
-The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of @@MISMATCH_SIGMA@@ mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The trim search run on each of those samples leaves a residual of at most @@MISMATCH_RESIDUAL@@ mV.
+The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 5.9 mV and a worst sample of +18.0 mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The trim search run on each of those samples finds codes within ±21 and leaves a residual of 0.20 mV on average and 0.43 mV at most. Over the same samples the sensitivity has a mean of 2.92 mV/(mA/ns), a sigma of 0.044 and a lowest sample of 2.78, and the nonlinearity stays below 0.56%.
 
 ## Power
 
@@ -157,7 +157,7 @@ The code is found at the operating temperature, at test or in a blanking interva
 2. Set the magnitude bits from trim5 down to trim0, keeping each bit while the output has not crossed zero.
 3. End on the nearer to zero of the code found and the next magnitude up, which is always the last code tried with its bit dropped.
 
-The residual is then at most half a step. A code found at 27 C and held at −40 C or 105 C moves the output by @@DRIFT@@ (`doc/trim_drift.md`, `make trim-drift`, tt process and supply), because the step follows the reference current over temperature while the offset it cancels does not. A code should therefore be found again when the temperature has moved.
+The residual is then at most half a step. A code found at 27 C and held at −40 C or 105 C moves the output by 0.57 mV sigma at −40 C and 0.71 mV sigma at 105 C, 1.42 mV at most over 10 samples (`doc/trim_drift.md`, `make trim-drift`, tt process and supply), because the step follows the reference current over temperature while the offset it cancels does not. A code should therefore be found again when the temperature has moved.
 
 ## Curves
 
@@ -207,12 +207,14 @@ Parameters and agreement at each corner, from `make model-sweep` (`doc/model.md`
 | Gains A1, A2, Af | 2.448, 1.537, 0.847 | 2.359, 1.498, 0.852 | 2.440, 1.540, 0.843 |
 | Sensitivity, model (transistors), mV/(mA/ns) | 2.928 (2.921) | 2.769 (2.757) | 2.907 (2.900) |
 | Sensitivity error | 0.26% | 0.43% | 0.25% |
-| Bandwidth, model (ac bench), MHz | 829 (841) | 671 (708) | 1058 (984) |
+| Bandwidth, model (ac bench), MHz | 816 (833) | 662 (701) | 977 (948) |
 | Output noise at 105 C, model (noise bench), mV rms | 0.368 (0.363) | 0.363 (0.359) | 0.368 (0.363) |
 | Output offset sigma, model, mV | 6.7 | 6.2 | 7.2 |
-| Rebuilt current error, mA rms | 3.77 | 4.22 | 3.45 |
+| Rebuilt current error, mA rms | 3.80 | 4.25 | 3.54 |
+| Trim step, model, mV a code | 0.828 | 0.551 | 1.122 |
+| Trim range, model (trim bench), mV | 104.3 (104.0) | 69.5 (69.3) | 141.4 (141.0) |
 
-The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 8%. The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 5.6 mV from the 100 samples of `doc/mismatch.md`.
+The model's gains agree with the block runs within 0.1%, because every term of the equations is read at the operating point. The one-pole stages place the bandwidth within 6%. The trim range agrees within 0.3%, and the residual bound of half a step (0.56 mV at ff_hot) holds over every sample of the trim bench (0.53 mV at worst). The offset sigma of eight samples is known to about 25%. It reads 6.7 mV at tt against 5.9 mV from the 100 samples of `doc/mismatch.md`.
 
 ## Sequencer
 

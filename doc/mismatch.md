@@ -2,7 +2,7 @@
 
 # Mismatch at the typical corner
 
-We run 100 fixed-seed mismatch samples of the sensitivity, linearity and function benches at tt.
+We run 100 fixed-seed mismatch samples of the sensitivity, linearity, function and trim benches at tt.
 Sample N is simulated with ngspice's seed N and the kit's mismatch model sections.
 The netlist is that of the sign-off runs (extracted layouts of every drawn cell).
 Sigma is the sample standard deviation.
@@ -12,12 +12,37 @@ The nominal value is the same bench without mismatch.
 The samples come from this run:
 
 ```
-signoff sim signoff/didt.toml sens linearity function --corner tt --samples 100 --out build/signoff/mismatch -j 3
+signoff sim signoff/didt.toml sens linearity function trim --corner tt --samples 100 --out build/signoff/mismatch -j 3
 ```
 
 | Figure | What | Limit (row) | Nominal | Mean | Sigma | Worst (sample) | Outside limit | Without value | Run folders |
 |---|---|---|---|---|---|---|---|---|---|
-| sens.mv_per_ma_ns | sensitivity on ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) (sensitivity_mismatch) | 2.921 | 2.9098 | 0.044331 | 2.813 (14) | 0 | 0 | build/signoff/mismatch/spec/sens/tt_sample_N |
-| linearity.nl_pct_fs | nonlinearity over ±60 mA/ns | at most 2 % of full scale (nonlinearity_mismatch) | 0.3866 | 0.43404 | 0.038624 | 0.5713 (58) | 0 | 0 | build/signoff/mismatch/spec/linearity/tt_sample_N |
-| function.settle_mv | wake-up settling 1 us after enable | at most 5 mV (wake_settle_mismatch) | 3.993e-10 | 1e-09 | 1e-08 | 1e-07 (34) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
-| function.final_offset_mv | differential output before the ramps, signed | none, no row holds it | 1.0246e-10 | -0.34278 | 5.6095 | 15.716 (58) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
+| sens.mv_per_ma_ns | sensitivity on ramps of ±20 mA/ns | 2.25 to 3.75 mV/(mA/ns) (sensitivity_mismatch) | 2.9208 | 2.9227 | 0.04365 | 2.7817 (14) | 0 | 0 | build/signoff/mismatch/spec/sens/tt_sample_N |
+| linearity.nl_pct_fs | nonlinearity over ±60 mA/ns | at most 2 % of full scale (nonlinearity_mismatch) | 0.3931 | 0.42995 | 0.039592 | 0.5552 (13) | 0 | 0 | build/signoff/mismatch/spec/linearity/tt_sample_N |
+| function.settle_mv | wake-up settling 1 us after enable | at most 5 mV (wake_settle_mismatch) | 0.00034239 | 0.00038119 | 0.00032286 | 0.001077 (14) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
+| function.final_offset_mv | differential output before the ramps, signed | none, no row holds it | -8.2935e-05 | -0.10966 | 5.9069 | 18.034 (30) | 0 | 0 | build/signoff/mismatch/spec/function/tt_sample_N |
+| trim.trim_code | trim code found, signed | none, no row holds it | 0 | 0.17 | 7.0669 | -21 (30) | 0 | 0 | build/signoff/mismatch/spec/trim/tt_sample_N |
+| trim.residual_mv | output offset at the trim code found | at most 1 mV (trimmed_offset) | 8.2935e-05 | 0.19838 | 0.1194 | 0.4292 (33) | 0 | 0 | build/signoff/mismatch/spec/trim/tt_sample_N |
+
+## Trim search
+
+Each sample is trimmed by the search of the trim bench at tt, and the tables give the spread of the code that it finds and of the output offset left at that code.
+
+| Code | Samples |
+|---|---|
+| -22 to -18 | 1 |
+| -17 to -13 | 2 |
+| -12 to -8 | 12 |
+| -7 to -3 | 19 |
+| -2 to 2 | 30 |
+| 3 to 7 | 15 |
+| 8 to 12 | 18 |
+| 13 to 17 | 3 |
+
+| Residual (mV) | Samples |
+|---|---|
+| 0.0 to 0.1 | 24 |
+| 0.1 to 0.2 | 31 |
+| 0.2 to 0.3 | 19 |
+| 0.3 to 0.4 | 20 |
+| 0.4 to 0.5 | 6 |

@@ -6,28 +6,28 @@ The offset trim is set once, at tt and 27 C. We find the code of each sample wit
 The change is the differential output at each temperature less the trimmed output at 27 C.
 The limit at 27 C is at most 1 mV (trimmed_offset), and no row holds the trimmed output at the other temperatures.
 Sample N is simulated with ngspice's seed N and the kit's mismatch model sections.
-The netlist is that of the configuration in the run below (extracted layouts, didt_core, didt_trim from the schematic).
+The netlist is that of the configuration in the run below (extracted layouts of every drawn cell).
 
 The samples come from this run, on 2026-12-23:
 
 ```
-signoff sim build/dev.toml trim --corner tt --samples 10 --out build/signoff/dev.trim_drift -j 2
+signoff sim signoff/didt.toml trim --corner tt --samples 10 --out build/signoff/trim_drift -j 3
 ```
 
 | Temperature | Mean change (mV) | Sigma (mV) | Largest change (sample) | Largest trimmed output (sample) |
 |---|---|---|---|---|
-| -40 C | -0.032 | 0.934 | -1.878 (10) | -1.765 (10) |
-| 105 C | 0.047 | 1.136 | 2.297 (10) | 2.410 (10) |
+| -40 C | -0.157 | 0.568 | -1.065 (3) | -1.232 (2) |
+| 105 C | 0.214 | 0.714 | 1.420 (3) | 1.261 (3) |
 
 | Sample | Code | Untrimmed (mV) | Trimmed at 27 C (mV) | Change at -40 C (mV) | Change at 105 C (mV) |
 |---|---|---|---|---|---|
-| 1 | +6 | -5.563 | -0.239 | 0.502 | -0.619 |
-| 2 | -15 | 12.565 | -0.364 | 1.379 | -1.650 |
-| 3 | +10 | -8.640 | 0.436 | -0.352 | 0.314 |
-| 4 | -1 | 1.129 | 0.223 | -0.541 | 0.725 |
-| 5 | -8 | 6.832 | -0.004 | 0.673 | -0.858 |
-| 6 | -6 | 5.274 | -0.094 | -0.225 | 0.433 |
-| 7 | +14 | -12.385 | 0.002 | -0.825 | 0.910 |
-| 8 | -6 | 4.961 | -0.245 | 0.216 | -0.160 |
-| 9 | -7 | 6.512 | 0.162 | 0.729 | -0.920 |
-| 10 | +12 | -9.926 | 0.113 | -1.878 | 2.297 |
+| 1 | -4 | 3.355 | -0.124 | 0.123 | -0.091 |
+| 2 | +10 | -8.549 | -0.387 | -0.845 | 0.966 |
+| 3 | +3 | -2.607 | -0.159 | -1.065 | 1.420 |
+| 4 | +0 | 0.181 | 0.181 | 0.156 | -0.250 |
+| 5 | -8 | 6.236 | -0.310 | 0.711 | -0.854 |
+| 6 | +10 | -7.642 | 0.283 | -0.564 | 0.669 |
+| 7 | +4 | -3.436 | -0.149 | -0.430 | 0.638 |
+| 8 | -6 | 5.164 | -0.154 | -0.057 | 0.176 |
+| 9 | +1 | -1.125 | -0.251 | 0.490 | -0.636 |
+| 10 | +10 | -8.340 | -0.343 | -0.091 | 0.100 |
