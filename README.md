@@ -62,7 +62,7 @@ The settling figures are 0.00 mV because the differential output has stopped mov
 
 Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.51 uA) and the synthesised sequencer (0.67 uA), with the clock stopped and every trim pin held high. The sequencer gates its own clock in power-down. With the 100 MHz clock left running the macro draws 2.85 uA at ff_hot, against 28.3 uA before the gate. pd_current_clock_running is not met because the kit's clock gate alone draws 1.66 uA through its own clock inverters (note on the power-down current with the clock running, in `doc/notes/`). Three recorded attempts on the sequencer brought the figure from 3.10 to 2.79 uA before the trim DAC added its 0.05 uA of leakage.
 
-The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 0.4%.
+The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code, trim_range of the run above over 126 codes, is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 0.4%.
 
 ### Drawn cells
 

@@ -8,4 +8,4 @@ XMSN went to 12u, drawn as two single-finger halves of 6u as before. The same te
 
 Two DRC errors came up first in `signoff run signoff/didt_clamp.toml --only drc,lvs,pex` and were mended in the script:
 - M2.d. The 0.3 um en_amp pad was under the Metal2 area minimum of 0.144 um2, so the pad is 0.4 um square.
-- Gat.b. A 0.2 um poly lead into the en_amp contact left a notch against its 0.3 um pad, so the lead is drawn at the pad's full height.
+- Gat.b. A 0.2 um poly strip into the en_amp contact left a notch against its 0.3 um pad, so the strip is drawn at the pad's full height.
