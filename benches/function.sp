@@ -21,24 +21,26 @@ XSEQ vdd_dig 0 clk rst_n pd seq_bias seq_amp seq_clamp_n ready didt_seq_cosim
 XBB en_bias seq_bias vdd_dig 0 sg13g2_buf_1
 XBA en_amp seq_amp vdd_dig 0 sg13g2_buf_1
 XBC clamp_n seq_clamp_n vdd_dig 0 sg13g2_buf_1
+XBW en_win ready vdd_dig 0 sg13g2_buf_1
 
 * LINE AND COIL
-* Ramps of +20 and -20 mA/ns start 5 us after enable, each slope change spread over 0.2 ns.
+* Ramps of +20 and -20 mA/ns start 2 us after enable, each slope change spread over 0.2 ns.
 VLINE line_in 0 1.2
 XCOIL line_in line_out coilp coiln didt_coil
-ILOAD line_out 0 PWL(0 0.1 5120n 0.1 5120.2n 0.102 5128n 0.258 5128.2n 0.260 5140n 0.260 5140.2n 0.258
-+ 5148n 0.102 5148.2n 0.100 5160n 0.100)
+ILOAD line_out 0 PWL(0 0.1 2120n 0.1 2120.2n 0.102 2128n 0.258 2128.2n 0.260 2140n 0.260 2140.2n 0.258
++ 2148n 0.102 2148.2n 0.100 2160n 0.100)
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0 didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0
++ 0 0 0 vdd_dig en_win 0 flag_hi flag_lo didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(ready) v(pd) v(vdd_dig) v(en_bias) v(en_amp) v(clamp_n)
-tran 100p 5160n 0 1n
+tran 100p 2160n 0 1n
 let vd = v(outp) - v(outn)
 meas tran vdig find v(vdd_dig) at=10n
 let half = vdig / 2
@@ -51,7 +53,7 @@ echo "ready_ns = $&ready_time"
 
 * WAKE-UP SETTLING
 meas tran vd_wake find vd at=1100n
-meas tran vd_final avg vd from=5000n to=5100n
+meas tran vd_final avg vd from=2000n to=2100n
 let settle = abs(vd_wake - vd_final) * 1000
 echo "settle_mv = $&settle"
 
@@ -61,8 +63,8 @@ let offset = vd_final * 1000
 echo "final_offset_mv = $&offset"
 
 * SENSITIVITY
-meas tran vd_up avg vd from=5125n to=5128n
-meas tran vd_down avg vd from=5145n to=5148n
+meas tran vd_up avg vd from=2125n to=2128n
+meas tran vd_down avg vd from=2145n to=2148n
 let sens = (vd_up - vd_down) * 1000 / 40
 echo "sens_mv_per_ma_ns = $&sens"
 

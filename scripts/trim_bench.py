@@ -80,16 +80,8 @@ def expect_code(steps, index, code, what):
     return steps[index]
 
 
-def judge(text, temp):
-    """Figures of one search, after checking that every step of its trail is the one that the search implies."""
-    check_log(text, "trim search")
-    fallback = next((line for line in text.splitlines() if FALLBACK.search(line)), None)
-    if fallback:
-        raise BenchError(f"trim search: operating point not converged directly or by gmin stepping: "
-                         f"{fallback.strip()[:160]}")
-    steps, chosen, drift = read_trail(text)
-
-    # SEARCH
+def search(steps, chosen):
+    """Code, residual and full-scale steps of the search trail, checked against the search that it implies."""
     offset = expect_code(steps, 0, 0, "the untrimmed offset")
     side = -1 if offset.vd > 0 else 1
     found, found_vd, above, above_vd = 0, offset.vd, None, None
@@ -111,6 +103,33 @@ def judge(text, temp):
         raise BenchError(f"trim search: {len(steps)} operating points, expected {len(WEIGHTS) + 3}")
     if chosen != [code]:
         raise BenchError(f"trim search: ngspice chose {chosen or 'no code'}, the trail gives {code}")
+    return code, offset.vd, trimmed, high.vd - low.vd
+
+
+def check_converged(text):
+    check_log(text, "trim search")
+    fallback = next((line for line in text.splitlines() if FALLBACK.search(line)), None)
+    if fallback:
+        raise BenchError(f"trim search: operating point not converged directly or by gmin stepping: "
+                         f"{fallback.strip()[:160]}")
+
+
+def check_started(every):
+    """Every operating point in a plot of its own, with the reference started."""
+    plots = [step.plot for step in every]
+    if len(set(plots)) != len(plots):
+        raise BenchError(f"trim search: a plot is printed twice ({', '.join(plots)}), so an analysis made none")
+    low_supply = next((step for step in every if step.idd < MIN_SUPPLY), None)
+    if low_supply:
+        raise BenchError(f"trim search: the macro draws {low_supply.idd * 1e3:.3g} mA at code {low_supply.code}, "
+                         f"so its reference has not started")
+
+
+def judge(text, temp):
+    """Figures of one search, after checking that every step of its trail is the one that the search implies."""
+    check_converged(text)
+    steps, chosen, drift = read_trail(text)
+    code, offset, trimmed, reach = search(steps, chosen)
 
     # DRIFT OF THE CODE FOUND
     if [step.temp for step in drift] != list(DRIFT_TEMPS):
@@ -120,25 +139,18 @@ def judge(text, temp):
         raise BenchError(f"trim search: a drift point does not hold code {code}")
 
     # OPERATING POINTS
-    every = steps + drift
-    plots = [step.plot for step in every]
-    if len(set(plots)) != len(plots):
-        raise BenchError(f"trim search: a plot is printed twice ({', '.join(plots)}), so an analysis made none")
+    check_started(steps + drift)
     temperatures = [float(word) for word in TEMPERATURE.findall(text)]
     expected = [float(temp)] * len(steps) + list(DRIFT_TEMPS)
     if temperatures != expected:
         raise BenchError(f"trim search: analyses at {temperatures} C, expected {expected}")
-    low_supply = next((step for step in every if step.idd < MIN_SUPPLY), None)
-    if low_supply:
-        raise BenchError(f"trim search: the macro draws {low_supply.idd * 1e3:.3g} mA at code {low_supply.code}, "
-                         f"so its reference has not started")
 
     return {
         "trim_code": code,
-        "offset_mv": offset.vd * 1e3,
+        "offset_mv": offset * 1e3,
         "trimmed_mv": trimmed * 1e3,
         "residual_mv": abs(trimmed) * 1e3,
-        "range_mv": (high.vd - low.vd) * 1e3,
+        "range_mv": reach * 1e3,
         "drift_cold_mv": (drift[0].vd - trimmed) * 1e3,
         "drift_hot_mv": (drift[1].vd - trimmed) * 1e3,
     }
