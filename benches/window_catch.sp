@@ -23,7 +23,7 @@ ILOAD line_out 0 PWL(0n 0.5 50n 0.5 50.2n 0.502133 52n 0.540533 52.2n 0.542667 1
 
 .options method=gear reltol=1e-4
 .control
-save v(flag_hi) v(flag_lo) v(vdd)
+save v(flag_hi) v(flag_lo) v(vdd) v(outp) v(outn) l.xcoil.l1#branch
 tran 20p 650n 0 100p
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
@@ -50,5 +50,12 @@ echo "flags_small_down = $&set_small_down"
 echo "misses_large_up = $&missed_large_up"
 echo "misses_large_down = $&missed_large_down"
 echo "wrong_outcomes = $&wrong"
+
+* WAVES FOR THE DATASHEET
+let vd = v(outp) - v(outn)
+let iline = l.xcoil.l1#branch
+set wr_singlescale
+set wr_vecnames
+wrdata catch.txt iline vd v(flag_hi) v(flag_lo)
 .endc
 .end
