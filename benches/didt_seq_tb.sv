@@ -14,6 +14,7 @@ module didt_seq_tb;
   localparam real READY_DELAY = 100.0;
   localparam real READY_TOTAL = 700.0;
   localparam real READY_LIMIT = 1000.0;
+  localparam real EARLY_LEAD  = PERIOD;  // a release with the clock running may be taken one edge early
 
   // reference model, in rising clock edges after release
   localparam int BIAS_EDGE  = 3;
@@ -81,35 +82,66 @@ module didt_seq_tb;
   endtask
 
   // REFERENCE MODEL
-  wire  asleep      = pd | ~rst_n;
-  int   model_edges = 0;
-  logic model_armed = 1'b0;
-  logic mismatch    = 1'b0;
+  // The release is taken at the first rising clock edge after sleep falls or one edge earlier, which the AND gate
+  // gives when sleep falls while clk is high. Both are accepted until the outputs first tell them apart, and the model
+  // is exact from then on. The earlier edge is offered only when the first edge comes within a period of the release.
+  wire     asleep      = pd | ~rst_n;
+  int      model_edges = 0;
+  realtime released_at = 0.0;
+  logic    early_edge_possible = 1'b0;
+  logic    early_edge_taken    = 1'b0;
+  logic    late_edge_taken     = 1'b0;
+  logic    model_armed = 1'b0;
+  logic    mismatch    = 1'b0;
+
+  always @(negedge asleep) released_at = $realtime;
 
   always @(posedge clk or posedge asleep) begin
     if (asleep) begin
-      model_edges = 0;
+      model_edges         = 0;
+      early_edge_possible = 1'b0;
+      early_edge_taken    = 1'b0;
+      late_edge_taken     = 1'b0;
     end else if (model_edges < READY_EDGE) begin
+      if (model_edges == 0) begin
+        early_edge_possible = $realtime - released_at < PERIOD;
+      end
       model_edges = model_edges + 1;
     end
   end
 
-  function automatic logic [3:0] model_outputs();
-    return {model_edges >= BIAS_EDGE, model_edges >= AMP_EDGE,
-            model_edges >= CLAMP_EDGE, model_edges >= READY_EDGE};
+  function automatic logic [3:0] model_outputs(input int edges);
+    return {edges >= BIAS_EDGE, edges >= AMP_EDGE, edges >= CLAMP_EDGE, edges >= READY_EDGE};
+  endfunction
+
+  function automatic logic [3:0] expected_outputs();
+    logic [3:0] late  = model_outputs(model_edges);
+    logic [3:0] early = model_outputs(model_edges + 1);
+
+    if (early_edge_possible && !early_edge_taken && !late_edge_taken && early !== late) begin
+      if (outputs === early) begin
+        early_edge_taken = 1'b1;
+      end else begin
+        late_edge_taken = 1'b1;
+      end
+    end
+    return early_edge_taken ? early : late;
   endfunction
 
   // Sampled every ns at the half-ns points, where no stimulus or clock edge
   // falls, and one failure is counted per mismatch, not per sample.
+  logic [3:0] expected;
+
   initial begin
     #0.5;
     forever begin
       if (model_armed) begin
-        if (outputs !== model_outputs()) begin
+        expected = expected_outputs();
+        if (outputs !== expected) begin
           if (!mismatch) begin
             failures++;
             $display("FAIL at %0.1f ns: outputs %b, the reference model expects %b (en_bias en_amp clamp_n ready)",
-                     $realtime, outputs, model_outputs());
+                     $realtime, outputs, expected);
           end
           mismatch = 1'b1;
         end else begin
@@ -193,8 +225,7 @@ module didt_seq_tb;
 
   // Checks one full sequence started at `start`, which is the release of
   // power-down with the clock running, or the first clock edge after a stop.
-  task automatic check_sequence(input string label, input realtime start, input real bias_low,
-                                input real bias_high);
+  task automatic check_sequence(input string label, input realtime start, input real lead);
     if (bias_rises != 1 || amp_rises != 1 || clamp_rises != 1 || ready_rises != 1) begin
       fail($sformatf("%s: rises of en_bias %0d, en_amp %0d, clamp_n %0d, ready %0d, expected one each",
                      label, bias_rises, amp_rises, clamp_rises, ready_rises));
@@ -205,15 +236,24 @@ module didt_seq_tb;
 
     // edge times only where every output rose
     if (bias_rises != 0 && amp_rises != 0 && clamp_rises != 0 && ready_rises != 0) begin
-      check_window(label, "en_bias after release", bias_at - start, bias_low, bias_high);
+      check_window(label, "en_bias after release", bias_at - start, BIAS_MIN - lead, BIAS_MAX);
       check_window(label, "en_amp after en_bias", amp_at - bias_at, AMP_DELAY - PERIOD, AMP_DELAY + PERIOD);
       check_window(label, "clamp_n after en_amp", clamp_at - amp_at, CLAMP_DELAY - PERIOD, CLAMP_DELAY + PERIOD);
       check_window(label, "ready after clamp_n", ready_at - clamp_at, READY_DELAY - PERIOD, READY_DELAY + PERIOD);
-      check_window(label, "ready after release", ready_at - start, READY_TOTAL - PERIOD, READY_TOTAL + PERIOD);
+      check_window(label, "ready after release", ready_at - start, READY_TOTAL - PERIOD - lead, READY_TOTAL + PERIOD);
       if (ready_at - start > READY_LIMIT) begin
         fail($sformatf("%s: ready %0.1f ns after release, limit %0.1f ns", label, ready_at - start, READY_LIMIT));
       end
     end
+  endtask
+
+  task automatic report_release(input string label, input realtime start);
+    string taken = "at the first edge after it";
+
+    if (early_edge_taken) begin
+      taken = "one edge early";
+    end
+    $display("%s: en_bias %0.2f ns after release, taken %s", label, bias_at - start, taken);
   endtask
 
   // STIMULUS HELPERS
@@ -274,7 +314,7 @@ module didt_seq_tb;
     pulse_end = $realtime;
 
     #(READY_LIMIT + 2 * PERIOD);
-    check_sequence(label, pulse_end, BIAS_MIN, BIAS_MAX);
+    check_sequence(label, pulse_end, EARLY_LEAD);
   endtask
 
   // Raises pd `phase` ns after the rising edge that is `edges` edges into a
@@ -295,7 +335,8 @@ module didt_seq_tb;
 
     release_after_edge(1.0, start);
     #(READY_LIMIT + 2 * PERIOD);
-    check_sequence(label, start, BIAS_MIN, BIAS_MAX);
+    check_sequence(label, start, EARLY_LEAD);
+    report_release(label, start);
   endtask
 
   // Pulses pd for 5 ns with the clock stopped `edges` edges into a wake-up,
@@ -319,7 +360,7 @@ module didt_seq_tb;
 
     restart_clock(first_edge);
     #(READY_LIMIT + 2 * PERIOD);
-    check_sequence(label, first_edge, BIAS_MIN, BIAS_MAX);
+    check_sequence(label, first_edge, 0.0);
   endtask
 
   // CASES
@@ -357,7 +398,7 @@ module didt_seq_tb;
       enter_power_down();
       release_after_edge(phase, start);
       #(READY_LIMIT + 2 * PERIOD);
-      check_sequence($sformatf("wake-up %0d ns after a clock edge", phase), start, BIAS_MIN, BIAS_MAX);
+      check_sequence($sformatf("wake-up %0d ns after a clock edge", phase), start, EARLY_LEAD);
       $display("wake-up %0d ns after a clock edge: en_bias %0.1f ns, en_amp %0.1f ns, clamp_n %0.1f ns, ready %0.1f ns",
                phase, bias_at - start, amp_at - start, clamp_at - start, ready_at - start);
     end
@@ -383,7 +424,7 @@ module didt_seq_tb;
     check_all_low("pd released with the clock stopped");
     restart_clock(first_edge);
     #(READY_LIMIT + 2 * PERIOD);
-    check_sequence("clock restarted after pd entry", first_edge, BIAS_MIN, BIAS_MAX);
+    check_sequence("clock restarted after pd entry", first_edge, 0.0);
 
     // PD PULSES DURING A WAKE-UP
     pulse_mid_wake("5 ns pd pulse in the bias slot", 20, 2.0, 5.0, 1'b0);
@@ -406,7 +447,8 @@ module didt_seq_tb;
       enter_power_down();
       release_after_edge(phase, start);
       #(READY_LIMIT + 2 * PERIOD);
-      check_sequence($sformatf("pd released %0.2f ns after a clock edge", phase), start, BIAS_MIN, BIAS_MAX);
+      check_sequence($sformatf("pd released %0.2f ns after a clock edge", phase), start, EARLY_LEAD);
+      report_release($sformatf("pd released %0.2f ns after a clock edge", phase), start);
     end
 
     // PD ENTRY AT EVERY PHASE OF THE CLOCK

@@ -15,10 +15,10 @@ set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS CONTROLS
-# pd and rst_n come from outside the clock domain and reach the set and reset pins and the enable of the clock gate.
-# Their release is taken by the synchroniser and by the gate's latch, so they get a bound on delay and no removal or
-# hold check. The input delay of zero is there because OpenSTA counts the gate's enable check as unconstrained
-# without a clocked arrival. The max delay still sets the bound.
+# pd and rst_n come from outside the clock domain and reach the set and reset pins and the enable input of the AND
+# clock gate. Their release is taken by the synchroniser, which also absorbs the gate's short first pulse, so they get
+# a bound on delay and no removal or hold check. The input delay of zero is there because OpenSTA counts the gate's
+# enable check as unconstrained without a clocked arrival. The max delay still sets the bound.
 set_input_delay 0.0 -clock clk [get_ports {pd rst_n}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {pd rst_n}]
 set_false_path -hold -from [get_ports {pd rst_n}]

@@ -33,14 +33,15 @@ module didt_seq #(
   assign run   = ~sleep;
 
   // CLOCK GATE
-  // The kit's gate is instantiated because a plain AND would cut a rising edge of its own when sleep falls while clk
-  // is high. Its latch takes run only while clk is low. A release just ahead of a rising edge can still stretch or
-  // shorten that one pulse, but at that edge only sync[0] has a next state that differs from its own, and it is the
-  // synchroniser's first stage.
-  sg13g2_lgcp_1 clock_gate (
-    .GCLK (gated_clk),
-    .CLK  (clk),
-    .GATE (run)
+  // The kit's AND is instantiated so that synthesis keeps it as the one cell on the clock root. In power-down its
+  // output holds low and only its input sees the clock, where a latch-based gate would keep toggling its own clock
+  // inverters. When sleep falls while clk is high the AND passes a shortened first pulse. At that edge only sync[0]
+  // has a next state that differs from its own, so the pulse either moves the release one cycle early or leaves
+  // sync[0] undecided for a cycle that sync[1] absorbs.
+  sg13g2_and2_1 clock_gate (
+    .X (gated_clk),
+    .A (clk),
+    .B (run)
   );
 
   // RELEASE SYNCHRONISER

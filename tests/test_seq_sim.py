@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -139,6 +140,19 @@ def test_icarus_is_installed():
 
 def test_real_bench_passes_the_sequencer(monkeypatch, tmp_path, capsys):
     assert run_real(monkeypatch, tmp_path, capsys, seq_sim.RTL) == {"failures": "0", "unknown_outputs": "0"}
+
+
+def test_real_bench_reports_every_release_and_entry_phase(monkeypatch, tmp_path, capsys):
+    assert run_real(monkeypatch, tmp_path, capsys, seq_sim.RTL) == {"failures": "0", "unknown_outputs": "0"}
+    log = (tmp_path / "run" / "sim.log").read_text()
+    released = re.findall(r"^pd released (\S+) ns after a clock edge: en_bias (\S+) ns after release, taken (.+)$",
+                          log, flags=re.M)
+    raised = re.findall(r"^pd raised (\S+) ns after a clock edge in the clamp slot: en_bias", log, flags=re.M)
+    assert len({phase for phase, _, _ in released}) == 20
+    assert len(set(raised)) == 20
+    for _, bias, taken in released:
+        assert 10.0 <= float(bias) <= 30.0
+        assert taken in ("one edge early", "at the first edge after it")
 
 
 def test_every_fault_patch_is_marked():
