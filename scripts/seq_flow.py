@@ -14,7 +14,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "didt_seq"
 CORNERS = ("slow", "fast")
 THREADS = 2
-CLOCK_GATE = "sg13g2_lgcp_1"
+CLOCK_GATE = "sg13g2_and2_1"
 
 
 class FlowError(Exception):
@@ -77,15 +77,48 @@ def count_route_violations(drc_report, route_metrics):
     return counts["detailedroute__route__drc_errors"] + counts["detailedroute__antenna__violating__nets"]
 
 
-def check_clock_gate(netlist, clock="clk"):
-    """Name of the one kit clock gate in a routed netlist, which the clock port must drive."""
-    gates = re.findall(rf"^\s*{CLOCK_GATE}\s+(\S+)\s*\((.*?)\);", netlist, flags=re.M | re.S)
+def read_instances(netlist):
+    """Cell, name and pin connections of every instance in a flat Verilog netlist."""
+    instances = []
+    for kind, name, pins in re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", netlist, flags=re.M | re.S):
+        instances.append((kind, name, dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", pins))))
+    return instances
+
+
+def check_clock_gate(netlist, clock="clk", enable="run"):
+    """Name of the one AND clock gate in a routed netlist, between the clock port and the flops' clock tree."""
+    instances = read_instances(netlist)
+    gates = [(name, pins) for kind, name, pins in instances if kind == CLOCK_GATE]
     if len(gates) != 1:
         raise FlowError(f"the routed netlist holds {len(gates)} instances of {CLOCK_GATE}, not one")
     name, pins = gates[0]
-    connections = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", pins))
-    if connections.get("CLK") != clock:
-        raise FlowError(f"pin CLK of the clock gate {name} is not on the clock port {clock}")
+    inputs = [pins.get("A"), pins.get("B")]
+    if inputs.count(clock) != 1:
+        raise FlowError(f"exactly one input of the clock gate {name} must be on the clock port {clock}")
+
+    # Buffers that placement and CTS add are looked through, to the net that the RTL named.
+    buffered = {pins.get("X"): pins.get("A") for kind, _, pins in instances if re.fullmatch(r"sg13g2_buf_\d+", kind)}
+
+    def source(net):
+        seen = set()
+        while net in buffered and net not in seen:
+            seen.add(net)
+            net = buffered[net]
+        return net
+
+    other = inputs[1 - inputs.index(clock)]
+    if source(other) != enable:
+        raise FlowError(f"the other input of the clock gate {name} is on {other}, not on the net {enable}")
+
+    gated = pins.get("X")
+    if not gated:
+        raise FlowError(f"output X of the clock gate {name} is open")
+    flops = [(flop, pins.get("CLK")) for kind, flop, pins in instances if "CLK" in pins]
+    if not flops:
+        raise FlowError("the routed netlist holds no flop")
+    for flop, net in flops:
+        if source(net) != gated:
+            raise FlowError(f"the clock of {flop} does not come from the clock gate {name}")
     return name
 
 

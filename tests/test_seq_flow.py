@@ -86,11 +86,26 @@ def test_missing_or_garbled_route_metrics_fail(metrics):
 
 # CLOCK GATE IN THE ROUTED NETLIST
 GATED = """module didt_seq (clk, pd);
- sg13g2_lgcp_1 clock_gate (.GATE(run),
-    .CLK(clk),
-    .GCLK(gated_clk));
- sg13g2_dfrbpq_1 \\sync[0]$_DFF_PP1_  (.RESET_B(net14),
+ sg13g2_nor2b_1 _27_ (.A(pd),
+    .B_N(rst_n),
+    .Y(run));
+ sg13g2_buf_1 place5 (.A(run),
+    .X(net4));
+ sg13g2_and2_1 clock_gate (.A(clk),
+    .B(net4),
+    .X(gated_clk));
+ sg13g2_buf_2 clkbuf_0_gated_clk (.A(gated_clk),
+    .X(clknet_0_gated_clk));
+ sg13g2_buf_2 clkbuf_1_0__f_gated_clk (.A(clknet_0_gated_clk),
+    .X(clknet_1_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \\sync[0]$_DFF_PP1_  (.RESET_B(net4),
+    .D(_05_),
+    .Q(_06_),
     .CLK(clknet_1_0__leaf_gated_clk));
+ sg13g2_dfrbpq_1 \\ready$_DFFE_PP0P_  (.RESET_B(net4),
+    .D(_07_),
+    .Q(ready),
+    .CLK(gated_clk));
 endmodule
 """
 
@@ -99,11 +114,29 @@ def test_gate_on_the_clock_port_is_found():
     assert seq_flow.check_clock_gate(GATED) == "clock_gate"
 
 
+def test_gate_inputs_may_be_swapped():
+    swapped = GATED.replace(".A(clk),\n    .B(net4)", ".A(net4),\n    .B(clk)")
+    assert swapped != GATED
+    assert seq_flow.check_clock_gate(swapped) == "clock_gate"
+
+
+def test_escaped_instance_names_are_read():
+    names = [name for _, name, _ in seq_flow.read_instances(GATED)]
+    assert "\\sync[0]$_DFF_PP1_" in names
+
+
 @pytest.mark.parametrize("netlist", [
-    GATED.replace("sg13g2_lgcp_1", "sg13g2_and2_1"),
-    GATED.replace("endmodule", " sg13g2_lgcp_1 spare_gate (.GATE(run), .CLK(clk), .GCLK(spare));\nendmodule"),
-    GATED.replace(".CLK(clk)", ".CLK(clknet_0_clk)"),
-    GATED.replace(".CLK(clk),\n", ""),
+    GATED.replace("sg13g2_and2_1", "sg13g2_lgcp_1"),
+    GATED.replace("sg13g2_and2_1", "sg13g2_and2_2"),
+    GATED.replace("endmodule", " sg13g2_and2_1 spare_gate (.A(clk), .B(run), .X(spare));\nendmodule"),
+    GATED.replace(".A(clk),\n    .B(net4)", ".A(clknet_0_clk),\n    .B(net4)"),
+    GATED.replace(".A(clk),\n    .B(net4)", ".A(clk),\n    .B(clk)"),
+    GATED.replace(".A(clk),\n    .B(net4)", ".A(clk),\n    .B(net9)"),
+    GATED.replace(".A(clk),\n    .B(net4)", ".B(net4)"),
+    GATED.replace(".X(gated_clk));\n sg13g2_buf_2", ".X());\n sg13g2_buf_2"),
+    GATED.replace(".CLK(gated_clk)", ".CLK(clk)"),
+    GATED.replace(".A(gated_clk),\n    .X(clknet_0_gated_clk)", ".A(clk),\n    .X(clknet_0_gated_clk)"),
+    GATED.replace("CLK(", "GATE("),
 ])
 def test_missing_doubled_or_misplaced_gate_fails(netlist):
     with pytest.raises(seq_flow.FlowError):
