@@ -25,27 +25,33 @@ build/rtl/didt_seq.vvp: rtl/didt_seq.sv $(KIT_MODELS)
 $(KIT_MODELS):
 	@echo "error: missing kit cell model $@" >&2; exit 1
 
-# SYNTHESISED SEQUENCER FOR THE POWER-DOWN BENCHES
-# The flow's own synthesis step runs here with the flow's config.mk, so the benches simulate the netlist that is
-# placed and routed. Stale results are removed first because the flow's make would otherwise keep them.
+# ROUTED SEQUENCER FOR THE POWER-DOWN BENCHES
+# The flow runs here with its own config.mk up to the final netlist, so the benches simulate the cells that are placed
+# and routed, hold and clock buffers included. Stale results are removed first because the flow's make would otherwise
+# keep them.
 SEQ_WORK = $(CURDIR)/build/seq
-SEQ_SYNTH = $(SEQ_WORK)/results/ihp-sg13g2/didt_seq/base/1_2_yosys.v
+SEQ_ROUTED = $(SEQ_WORK)/results/ihp-sg13g2/didt_seq/base/6_final.v
 SEQ_LIBERTY = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 seq-netlist: build/seq/didt_seq.spice
 
-$(SEQ_SYNTH): rtl/didt_seq.sv flow/config.mk flow/didt_seq.sdc
+$(SEQ_ROUTED): rtl/didt_seq.sv flow/config.mk flow/didt_seq.sdc $(wildcard flow/*.tcl)
 	rm -rf $(SEQ_WORK)/logs $(SEQ_WORK)/objects $(SEQ_WORK)/reports $(SEQ_WORK)/results
+	mkdir -p $(SEQ_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(SEQ_WORK) \
-	  NUM_CORES=2 FLOW_VARIANT=base $(SEQ_SYNTH)
+	  NUM_CORES=2 FLOW_VARIANT=base $(SEQ_ROUTED) > $(SEQ_WORK)/flow.log 2>&1 \
+	  || { tail -n 30 $(SEQ_WORK)/flow.log; exit 1; }
 
-build/seq/didt_seq.json: $(SEQ_SYNTH)
+build/seq/didt_seq.json: $(SEQ_ROUTED)
 	yosys -q -p "read_liberty -lib $(SEQ_LIBERTY); read_verilog $<; write_json $@"
+
+# The flow writes the ports in its own order, so the subcircuit takes that of the RTL.
+SEQ_PORTS = clk rst_n pd en_bias en_amp clamp_n ready
 
 build/seq/didt_seq.spice: build/seq/didt_seq.json scripts/seq_netlist.py
 	rm -f $@
-	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL_SPICE) $@
+	$(PYTHON) scripts/seq_netlist.py --ports "$(SEQ_PORTS)" $< $(STDCELL_SPICE) $@
 
 # DRAWN BLOCKS
 # The scripts are quick, so they run every time and a patched copy is always redrawn.

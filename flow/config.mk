@@ -11,8 +11,9 @@ export SYNTH_HDL_FRONTEND = slang
 # CORNERS
 # Repair and report at both ends of the kit's libraries, not at typical alone.
 export CORNERS = slow fast
-# The final hold slack lands a few ps under the repair margin, so the margin is set 50 ps above the 0.1 ns wanted.
-export HOLD_SLACK_MARGIN = 0.15
+# Hold is repaired to a small margin because every delay cell added for it leaks in power-down, and the worst hold
+# slack is already positive before repair.
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
@@ -22,10 +23,16 @@ export CORE_AREA = 19.2 18.9 76.8 75.6
 export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(FLOW_DESIGN_DIR)make_tracks.tcl
 
+# PORTS
+# The ports face the macro's own short wires, so they get no buffers, which would only add leakage.
+export DONT_BUFFER_PORTS = 1
+
 # CLOCK TREE
-# The library's fanout limit of 8 holds on the tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# CTS_ARGS replaces the flow's own arguments, so they are repeated here. The library's fanout limit of 8 holds on the
+# tree too. No dummy load is placed because the flow's final report hangs on one with its output open behind the AND
+# clock gate.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
+  -dont_use_dummy_load
 
 # ROUTING AND FILL
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)fastroute.tcl

@@ -16,16 +16,21 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def library():
+    return seq_netlist.read_library(case("seq_netlist_cells.spice"))
+
+
 def cell_pins():
-    return seq_netlist.read_subckt_pins(case("seq_netlist_cells.spice"))
+    return library()[0]
 
 
 def tiny():
     return json.loads(case("seq_netlist.json"))
 
 
-def convert(design):
-    return seq_netlist.convert(json.dumps(design), cell_pins(), "tiny")
+def convert(design, port_order=None):
+    pins, devices = library()
+    return seq_netlist.convert(json.dumps(design), pins, "tiny", devices, port_order)
 
 
 # CELL LIBRARY
@@ -35,10 +40,23 @@ def test_pin_order_follows_the_library_with_continuations():
     assert pins["sg13g2_dfrbp_1"] == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
-@pytest.mark.parametrize("text", ["", "* nothing\n", ".subckt\n", ".subckt a X\n.ends\n.subckt a X\n.ends\n"])
+def test_devices_are_counted_and_fill_has_none():
+    devices = library()[1]
+    assert devices["sg13g2_nor2b_1"] == 1
+    assert devices["sg13g2_fill_1"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* nothing\n",
+    ".subckt\n",
+    ".subckt a X\n.ends\n.subckt a X\n.ends\n",
+    ".subckt a X\nR1 X 0 1k\n",
+    ".subckt a X\n.subckt b Y\n.ends\n",
+])
 def test_empty_or_garbled_library_fails(text):
     with pytest.raises(seq_netlist.NetlistError):
-        seq_netlist.read_subckt_pins(text)
+        seq_netlist.read_library(text)
 
 
 # CONVERSION
@@ -51,6 +69,31 @@ def test_instances_take_the_library_order_and_supplies():
         "Xoutput1 ready n8 VDD VSS sg13g2_buf_1",
         "Xready__DFF_PN0 n8 open_ready__DFF_PN0_Q_N clk n7 n6 VDD VSS sg13g2_dfrbp_1",
     ]
+
+
+def test_port_order_can_be_set():
+    ports, _ = convert(tiny(), ["ready", "rst_n", "clk", "pd"])
+    assert ports == ["ready", "rst_n", "clk", "pd"]
+
+
+@pytest.mark.parametrize("order", [
+    ["clk", "pd", "rst_n"],
+    ["clk", "pd", "rst_n", "ready", "ready"],
+    ["clk", "pd", "pd", "ready"],
+    ["clk", "pd", "rst_n", "done"],
+])
+def test_port_order_that_misses_or_adds_a_port_fails(order):
+    with pytest.raises(seq_netlist.NetlistError):
+        convert(tiny(), order)
+
+
+def test_fill_cells_are_left_out():
+    design = tiny()
+    design["modules"]["tiny"]["cells"]["FILLER_0_0"] = {"type": "sg13g2_fill_1", "port_directions": {},
+                                                       "connections": {}}
+    _, lines = convert(design)
+    assert not any("sg13g2_fill_1" in line for line in lines)
+    assert len(lines) == 4
 
 
 def test_swapped_connections_stay_swapped():
@@ -99,7 +142,7 @@ def test_faulty_netlist_fails(change):
 @pytest.mark.parametrize("text", ["", "{garbled", json.dumps({"modules": {"other": {}}})])
 def test_missing_or_garbled_netlist_fails(text):
     with pytest.raises(seq_netlist.NetlistError):
-        seq_netlist.convert(text, cell_pins(), "tiny")
+        seq_netlist.convert(text, cell_pins(), "tiny", library()[1])
 
 
 def test_missing_input_file_fails(tmp_path, capsys):
@@ -107,3 +150,11 @@ def test_missing_input_file_fails(tmp_path, capsys):
     assert seq_netlist.main([str(tmp_path / "absent.json"), str(CASES / "seq_netlist_cells.spice"), str(out)]) == 1
     assert "missing file" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_command_writes_the_ports_in_the_order_asked(tmp_path):
+    out = tmp_path / "out.spice"
+    code = seq_netlist.main(["--top", "tiny", "--ports", "rst_n pd clk ready", str(CASES / "seq_netlist.json"),
+                             str(CASES / "seq_netlist_cells.spice"), str(out)])
+    assert code == 0
+    assert ".subckt tiny rst_n pd clk ready VDD VSS" in out.read_text().splitlines()
