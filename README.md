@@ -125,7 +125,7 @@ The `model` bench (`scripts/model_bench.py`) takes every parameter at its corner
 
 ## Sequencer
 
-didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosim with Icarus, and its own self-checking testbench runs in Icarus (`seq_sim` bench). It stops its own clock at the root in power-down with the kit's clock gate sg13g2_lgcp_1, instantiated in the RTL, so both Icarus builds compile the kit's Verilog cell models from `$PDK_ROOT` and fail if they are missing. The `seq_flow` bench (`scripts/seq_flow.py`) takes it through the kit's stock OpenROAD flow (`flow/`) with the slow and fast libraries and a 5% derate, and reads the worst slack at each corner and the detailed router's violations from the flow's reports. `make seq-netlist` runs the flow's own synthesis step from the RTL and writes the gate netlist as a SPICE subcircuit on the kit's standard cells, each instance with its VDD and VSS pins (`scripts/seq_netlist.py`), so that the pd and pd_clock benches simulate the sequencer on transistors. The seq_flow bench also requires the routed netlist to hold the one clock gate on the clock port. A planted slip in the RTL, the slot counter not cleared by pd (`tests/faults/seq_counter_kept_on_pd.patch`), is caught by seq_bench. A second, the gate's enable tied high (`tests/faults/seq_clock_ungated_in_pd.patch`), is aimed at pd_current_clock_running and also shows in the testbench as edges of the gated clock in power-down.
+didt_seq (`rtl/didt_seq.sv`) runs in the function bench through ngspice's d_cosim with Icarus, and its own self-checking testbench runs in Icarus (`seq_sim` bench). It stops its own clock at the root in power-down with the kit's AND gate sg13g2_and2_1 of clk and run, instantiated in the RTL, so both Icarus builds compile the kit's Verilog cell models from `$PDK_ROOT` and fail if they are missing. The `seq_flow` bench (`scripts/seq_flow.py`) takes it through the kit's stock OpenROAD flow (`flow/`) with the slow and fast libraries and a 5% derate, and reads the worst slack at each corner and the detailed router's violations from the flow's reports. `make seq-netlist` runs the same flow from the RTL to the routed netlist in `build/seq` and writes it as a SPICE subcircuit on the kit's standard cells, each instance with its VDD and VSS pins and fill left out (`scripts/seq_netlist.py`), so that the pd and pd_clock benches simulate the routed sequencer on transistors. The seq_flow bench also requires the routed netlist to hold exactly one AND gate with one input on the clock port, the other on run and its output driving the flops' clock tree. A release while clk is high lets the AND pass a shortened first pulse, so the testbench's reference model takes the release on either of two clock edges and is exact from there on (note on the power-down current with the clock running). A planted slip in the RTL, the slot counter not cleared by pd (`tests/faults/seq_counter_kept_on_pd.patch`), is caught by seq_bench. A second, the gate's enable tied high (`tests/faults/seq_clock_ungated_in_pd.patch`), is caught by pd_current_clock_running on the routed netlist rebuilt from the patched RTL and also shows in the testbench as edges of the gated clock in power-down.
 
 ## Layout
 
@@ -155,15 +155,15 @@ One KLayout script a block under `layout/` draws each leaf from the kit's SG13_d
 | clamp_n | south | Metal3 | x 137.75 |
 | trim0 to trim6 | north | Metal4 | x 55.53 to 69.93, 2.4 apart |
 
-`make lef` writes the macro's abstract, `build/lef/didt_core.lef` (CLASS BLOCK, SIZE 156.050 BY 60.880, its sixteen pins and the obstructions of all other metal), with Magic's `lef write` from the GDS. signoff's lef check of `signoff/didt_core.toml` holds it to the layout.
+`make lef` writes the macro's abstract, `build/lef/didt_core.lef` (CLASS BLOCK, SIZE 156.050 BY 60.880, its sixteen pins and the obstructions of all other metal), with Magic's `lef write` from the GDS. `scripts/core_lef.tcl` gives every pin its direction and use from one pin table and fails on a label that the table lacks or a pin that is not drawn. The excursion window's pins stand in the table as a separate list that is required once the layout draws them. signoff's lef check of `signoff/didt_core.toml` holds it to the layout.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for ngspice's d_cosim, synthesises it into `build/seq/didt_seq.spice`, draws the leaves and the macro into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
+| `make` | compiles the sequencer for ngspice's d_cosim, places and routes it into `build/seq/didt_seq.spice`, draws the leaves and the macro into `build/gds/`, then runs the main job: the whole macro woken by its sequencer at tt (`signoff sim signoff/didt.toml function --corner tt`) |
 | `make test` | what CI runs: the unit tests and the wire budgets, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make seq-netlist` | synthesises the sequencer with the flow's synthesis step and writes its SPICE netlist on the kit's standard cells |
+| `make seq-netlist` | runs the sequencer through the flow to its routed netlist and writes that as SPICE on the kit's standard cells |
 | `make layout` | draws didt_bias, didt_stage1, didt_stage2, didt_follower, didt_clamp and didt_trim from the kit's PCells, then the macro didt_core (`layout/`) |
 | `make lef` | writes the abstract of didt_core with Magic (`scripts/core_lef.tcl`) |
 | `make wire-budget` | extracts didt_core and its leaves and prints each budgeted net's top-level share (`scripts/wire_budget.py`), failing on a budget exceeded |

@@ -66,7 +66,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs pas
 
 ## Wake-up
 
-pd enters power-down asynchronously with no clock needed. It clears the four outputs, sets both flops of the release synchroniser and holds the slot counter at zero. Its release is taken through the synchroniser, so a pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step. The slots count cycles of clk. While pd or rst_n is asserted, the sequencer's own clock is stopped at its root by the kit's clock gate, whose latch takes the enable only while clk is low.
+pd enters power-down asynchronously with no clock needed. It clears the four outputs, sets both flops of the release synchroniser and holds the slot counter at zero. Its release is taken through the synchroniser, so a pd pulse of any length, with the clock running or stopped, restarts the sequence from the first step. The slots count cycles of clk. While pd or rst_n is asserted, the sequencer's own clock is stopped at its root by an AND gate of clk and the inverted sleep. A release while clk is high passes a shortened first pulse, so the release is taken on that pulse or on the next rising edge, and en_bias rises 10 to 30 ns after pd falls with the clock running.
 
 | Step | Time after pd falls |
 |---|---|
@@ -218,4 +218,4 @@ The model's gains agree with the block runs within 0.1%, because every term of t
 
 ## Sequencer
 
-didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. It has 40 cells after synthesis, 11 of them flops, on a 96 × 94.5 um die. The clock gate sg13g2_lgcp_1 is instantiated in the RTL, because the flow's platform never picks it, and the clock tree is built behind it. pd and rst_n reach only set and reset pins and the gate's enable, so they carry a 5 ns bound instead of a clock check. They also carry an input delay of zero, because OpenSTA counts the gate's enable check as unconstrained without a clocked arrival. In the seq_flow bench (`signoff sim signoff/didt.toml seq_flow`) the worst setup slack, 3.82 ns, is on that bound, and the worst hold slack, 0.148 ns, is at the fast library. The flow repairs hold to a margin of 0.15 ns, and detailed routing leaves the worst path 2 ps short of that margin. With the flow's earlier margin of 0.1 ns the final hold slack was 0.095 ns, below that margin, so the margin was raised.
+didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. The routed netlist holds 45 cells, 11 of them flops, on a 96 × 94.5 um die, and the power-down benches simulate it. The clock gate sg13g2_and2_1 is instantiated in the RTL, and the clock tree is built behind it with no dummy load. pd and rst_n reach only set and reset pins and the gate's enable input, so they carry a 5 ns bound instead of a clock check. They also carry an input delay of zero, because OpenSTA counts the gate's enable check as unconstrained without a clocked arrival. In the seq_flow bench (`signoff sim signoff/didt.toml seq_flow`) the worst setup slack is 3.88 ns at the slow library and the worst hold slack 0.094 ns at the fast library. The flow repairs hold to a margin of 0.05 ns and leaves the ports unbuffered, because every hold delay cell and port buffer leaks in power-down.
