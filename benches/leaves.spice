@@ -4,3 +4,4 @@
 .include $ROOT/circuit/didt_follower.spice
 .include $ROOT/circuit/didt_clamp.spice
 .include $ROOT/circuit/didt_trim.spice
+.include $ROOT/circuit/didt_window.spice
