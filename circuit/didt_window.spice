@@ -155,35 +155,40 @@ XTC tail_c nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XSC cas act tail_c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIR
-* Each drain splits into a cascode for each comparator, so s2 sees no Miller capacitance.
-XI1 dp inp src vss sg13_lv_nmos w=2.8u l=1.4u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; WL = 3.9 um2 for 2.8 mV sigma, about 35 fF on each s2 node
-XI2 dn inn src vss sg13_lv_nmos w=2.8u l=1.4u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* Each side is two halves with their own drains, one for each comparator, and every drain has its own
+* cascode, so s2 sees no Miller capacitance and no shared drain splits a current by cascode mismatch.
+XI1H dph inp src vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; two halves a side put about 35 fF on each s2 node
+XI1L dpl inp src vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XI2H dnh inn src vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XI2L dnl inn src vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XTI tail_i nbias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1.6 units, 40 uA at tt
 XSI src act tail_i vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCHA ha cas dp vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u 
-XCLB lb cas dp vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCHB hb cas dn vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCLA la cas dn vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCHA ha cas dph vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCLB lb cas dpl vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCHB hb cas dnh vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCLA la cas dnl vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * THRESHOLD PAIR
-* A copy of the input pair on tap0 and the selected tap, split the same way, so both comparators
-* trip where the input equals the tap difference whatever the pairs' large-signal shape.
-XR0 d0 tap0 srt vss sg13_lv_nmos w=2.8u l=1.4u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
-XRK dk vk srt vss sg13_lv_nmos w=2.8u l=1.4u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* A copy of the input pair on tap0 and the selected tap, split the same way, so both comparators trip
+* where the input equals the tap difference whatever the pairs' large-signal shape.
+XR0H d0h tap0 srt vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XR0L d0l tap0 srt vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XRKH dkh vk srt vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XRKL dkl vk srt vss sg13_lv_nmos w=1.4u l=1.4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XTR tail_r nbias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XSR srt act tail_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XC0H ha cas d0 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XC0L la cas d0 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCKH hb cas dk vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCKL lb cas dk vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XC0H ha cas d0h vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC0L la cas d0l vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCKH hb cas dkh vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCKL lb cas dkl vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * HIGH COMPARATOR
 XRHA vdd ha vss rppd w=0.5u l=23u ; 17 kohm, 0.35 V at 20 uA
 XRHB vdd hb vss rppd w=0.5u l=23u
-XGHA mh ha gh vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGHB oh hb gh vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHA mh mh vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMHB oh mh vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGHA mh ha gh vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGHB oh hb gh vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHA mh mh vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMHB oh mh vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XTGH uh nbias vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 uA at tt
 XSGH gh act uh vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPUH oh act vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the output high while off
@@ -204,10 +209,10 @@ XQNH2 qbh flag_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * LOW COMPARATOR
 XRLA vdd la vss rppd w=0.5u l=23u ; 17 kohm, 0.35 V at 20 uA
 XRLB vdd lb vss rppd w=0.5u l=23u
-XGLA ml la gl vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGLB ol lb gl vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLA ml ml vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLB ol ml vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGLA ml la gl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGLB ol lb gl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLA ml ml vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMLB ol ml vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XTGL ul nbias vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 uA at tt
 XSGL gl act ul vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPUL ol act vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the output high while off
