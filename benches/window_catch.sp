@@ -40,10 +40,10 @@ meas tran lo_large_down find v(flag_lo) at=640n
 * OUTCOMES
 * The small pulses must leave both flags low, the large rising pulse must set flag_hi alone, and the large
 * falling pulse must set flag_lo.
-let set_small_up = (hi_small_up > half) + (lo_small_up > half)
-let set_small_down = (hi_small_down > half) + (lo_small_down > half)
-let missed_large_up = (hi_large_up < half) + (lo_large_up > half)
-let missed_large_down = lo_large_down < half
+let set_small_up = (hi_small_up gt half) + (lo_small_up gt half)
+let set_small_down = (hi_small_down gt half) + (lo_small_down gt half)
+let missed_large_up = (hi_large_up lt half) + (lo_large_up gt half)
+let missed_large_down = lo_large_down lt half
 let wrong = set_small_up + set_small_down + missed_large_up + missed_large_down
 echo "flags_small_up = $&set_small_up"
 echo "flags_small_down = $&set_small_down"

@@ -48,7 +48,7 @@ def judge(switching, quiet):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = judge(load(folder / f"kick_code_{SWITCHING}.txt"), load(folder / f"kick_code_{QUIET}.txt"))
+        result = judge(load(folder / f"kick_code_{SWITCHING}"), load(folder / f"kick_code_{QUIET}"))
     except (OSError, ValueError) as error:
         print(f"window_kickback: {error}", file=sys.stderr)
         return 1

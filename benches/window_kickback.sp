@@ -32,7 +32,7 @@ foreach code 1 15
   reset
   tran 10p 100n 0 20p
   let vd = v(outp) - v(outn)
-  wrdata kick_code_$code.txt vd v(flag_hi) v(flag_lo) v(vdd)
+  wrdata kick_code_$code vd v(flag_hi) v(flag_lo) v(vdd)
 end
 .endc
 .end

@@ -49,8 +49,9 @@ foreach sign 1 -1
   end
 
 * DELAY AT A STEP TO 10% ABOVE THE TRIP FOUND
-  let step = 1.1 * trip
-  alterparam sweep_start = $&step
+  let level = 1.1 * trip
+  set level = "$&level"
+  alterparam sweep_start = $level
   alterparam sweep_rate = 0
   reset
   tran 0.1n 100n 0 0.1n
@@ -61,7 +62,7 @@ foreach sign 1 -1
   else
     meas tran t_step when v(flag_lo)=$&half rise=1
   end
-  echo "window_step sign = $sign plot = $curplot level = $&step t_set = $&t_step"
+  echo "window_step sign = $sign plot = $curplot level = $level t_set = $&t_step"
   alterparam sweep_start = $sweep_start
   alterparam sweep_rate = $sweep_rate
 end

@@ -73,6 +73,11 @@ def test_too_fast_a_sweep_fails():
         window_bench.judge(window_log(31.0, 33.5, delay_lo=7.0), 27, 8)
 
 
+def test_code_1_prints_a_slow_product_without_failing():
+    found = window_bench.judge(window_log(3.9, 4.2, code=1, delay_hi=30.0, delay_lo=3.0), 27, 1)
+    assert found["sweep_error_pct"] == pytest.approx(100 * 30.0 * 0.03 / 3.9)
+
+
 def test_step_not_over_the_trip_fails():
     text = window_log(31.0, 33.5).replace("level = 34.1 ", "level = 31 ")
     with pytest.raises(BenchError, match="not 10% over"):

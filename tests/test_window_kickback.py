@@ -22,11 +22,11 @@ def runs(tmp_path, bump=1e-3, set_switching=(1.2, 1.2), set_quiet=(0.0, 0.0)):
     ramp = 0.1 * np.sin(time / 20e-9)
     bumped = ramp + bump * np.exp(-((time - 50e-9) / 1e-9) ** 2)
     flags = [np.where(time > 30e-9, level, 0.0) for level in set_switching]
-    write_run(tmp_path / "kick_code_1.txt", time, bumped, *flags)
+    write_run(tmp_path / "kick_code_1", time, bumped, *flags)
     other = np.linspace(0, 100e-9, 733)
-    write_run(tmp_path / "kick_code_15.txt", other, 0.1 * np.sin(other / 20e-9),
+    write_run(tmp_path / "kick_code_15", other, 0.1 * np.sin(other / 20e-9),
               np.full(other.size, set_quiet[0]), np.full(other.size, set_quiet[1]))
-    return window_kickback.load(tmp_path / "kick_code_1.txt"), window_kickback.load(tmp_path / "kick_code_15.txt")
+    return window_kickback.load(tmp_path / "kick_code_1"), window_kickback.load(tmp_path / "kick_code_15")
 
 
 def test_kickback_is_the_largest_difference(tmp_path):
@@ -49,7 +49,7 @@ def test_quiet_run_with_a_flag_fails(tmp_path):
 
 def test_garbled_table_fails(tmp_path):
     runs(tmp_path)
-    path = tmp_path / "kick_code_1.txt"
+    path = tmp_path / "kick_code_1"
     path.write_text(path.read_text().replace("e-0", "x-0", 1))
     with pytest.raises(ValueError, match="not numeric"):
         window_kickback.load(path)
@@ -57,7 +57,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_time_running_back_fails(tmp_path):
     runs(tmp_path)
-    path = tmp_path / "kick_code_15.txt"
+    path = tmp_path / "kick_code_15"
     lines = path.read_text().splitlines()
     lines[3], lines[4] = lines[4], lines[3]
     path.write_text("\n".join(lines) + "\n")
@@ -67,7 +67,7 @@ def test_time_running_back_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path, monkeypatch, capsys):
     runs(tmp_path)
-    (tmp_path / "kick_code_15.txt").unlink()
+    (tmp_path / "kick_code_15").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert window_kickback.main() == 1
-    assert "kick_code_15.txt" in capsys.readouterr().err
+    assert "kick_code_15" in capsys.readouterr().err
