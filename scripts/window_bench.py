@@ -21,7 +21,7 @@ SWEEP_START_NS = 40.0
 # times the rate, under 2% of the trip. Code 1 sweeps from 0.5 to 12.5 mA/ns. At 10% over its trip the
 # comparator has about 1 mV of overdrive at s2, so its product is printed but not held to 2%.
 SWEEPS = {
-    8: {"start": 12.0, "rate": 0.1, "span": 40.0, "limits": (24.0, 40.0), "held": True},
+    8: {"start": 12.0, "rate": 0.06, "span": 40.0, "limits": (24.0, 40.0), "held": True},
     1: {"start": 0.5, "rate": 0.03, "span": 12.0, "limits": (2.0, 6.0), "held": False},
 }
 MAX_SWEEP_ERROR_PCT = 2.0

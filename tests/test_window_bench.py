@@ -39,7 +39,7 @@ def test_trips_from_the_rise_of_each_flag():
     assert found["trip_hi_ma_ns"] == pytest.approx(31.0)
     assert found["trip_lo_ma_ns"] == pytest.approx(33.5)
     assert found["delay_hi_ns"] == pytest.approx(2.0)
-    assert found["sweep_error_pct"] == pytest.approx(100 * 2.0 * 0.1 / 31.0)
+    assert found["sweep_error_pct"] == pytest.approx(100 * 2.0 * 0.06 / 31.0)
 
 
 def test_trim_code_found_first():
@@ -70,7 +70,7 @@ def test_flag_set_before_the_sweep_reads_zero():
 # BAD LOGS
 def test_too_fast_a_sweep_fails():
     with pytest.raises(BenchError, match="too fast"):
-        window_bench.judge(window_log(31.0, 33.5, delay_lo=7.0), 27, 8)
+        window_bench.judge(window_log(31.0, 33.5, delay_lo=12.0), 27, 8)
 
 
 def test_code_1_prints_a_slow_product_without_failing():

@@ -10,10 +10,11 @@ The macro measures the slew of a supply current on chip, for the readout of a CM
     Rb              Rb              to vcm, open in power-down
     |                |
   [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
-        ^          |        ^                      ^                         |
-        |   [didt_trim] <- trim[6:0], sinks 0 to 63 units from s1p or s1n    [didt_clamp]
+        ^          |        ^          |           ^                         |
+        |   [didt_trim] <- trim[6:0]   +-> s2p, s2n [didt_window] -> flag_hi, flag_lo
+        |    0 to 63 units from s1p or s1n      ^ thr[3:0], en_win, flag_clr   [didt_clamp]
         +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+
-  clk, rst_n, pd -> didt_seq (clock gated in power-down) -> en_bias, en_amp, clamp_n, ready
+  clk, rst_n, pd -> didt_seq (AND clock gate, off in power-down) -> en_bias, en_amp, clamp_n, ready -> en_win
 ```
 
 The macro is drawn as one cell, didt_core: the reference, both gain stages, the offset trim DAC, the followers and the output clamp from the kit's PCells, and three kit buffers on the control pins, wired by a top-level script. Every figure of the transistors below is simulated on the extraction of that cell (capacitance only). The coil and the supply line are a lumped bench model outside the drawn macro.
