@@ -20,8 +20,7 @@ XCOIL line_in line_out coilp coiln didt_coil
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0
-+ 0 0 0 on on 0 flag_hi flag_lo didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0 didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 

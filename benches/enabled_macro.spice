@@ -5,17 +5,12 @@ XBB en_bias on vdd_dig 0 sg13g2_buf_1
 XBA en_amp on vdd_dig 0 sg13g2_buf_1
 XBC clamp_n on vdd_dig 0 sg13g2_buf_1
 
-* WINDOW AT CODE 8
-* The flags are held clear, so the operating point finds no latch undecided.
-VWC flag_clr 0 {vdd_dig}
-
 * LINE AND COIL
 VLINE line_in 0 1.2
 XCOIL line_in line_out coilp coiln didt_coil
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0
-+ 0 0 0 on on flag_clr flag_hi flag_lo didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0 didt_core
 CLP outp 0 300f
 CLN outn 0 300f

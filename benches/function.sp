@@ -21,7 +21,6 @@ XSEQ vdd_dig 0 clk rst_n pd seq_bias seq_amp seq_clamp_n ready didt_seq_cosim
 XBB en_bias seq_bias vdd_dig 0 sg13g2_buf_1
 XBA en_amp seq_amp vdd_dig 0 sg13g2_buf_1
 XBC clamp_n seq_clamp_n vdd_dig 0 sg13g2_buf_1
-XBW en_win ready vdd_dig 0 sg13g2_buf_1
 
 * LINE AND COIL
 * Ramps of +20 and -20 mA/ns start 2 us after enable, each slope change spread over 0.2 ns.
@@ -32,8 +31,7 @@ ILOAD line_out 0 PWL(0 0.1 2120n 0.1 2120.2n 0.102 2128n 0.258 2128.2n 0.260 214
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0
-+ 0 0 0 vdd_dig en_win 0 flag_hi flag_lo didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n 0 0 0 0 0 0 0 didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 

@@ -9,10 +9,6 @@ di/dt monitor output noise from 1 to 300 MHz, trimmed
 * SUPPLIES
 VDD vdd 0 {vdd}
 
-* WINDOW AT CODE 8, FLAGS HELD CLEAR
-.param thr_code=8
-VCLR flag_clr 0 {vdd_dig}
-
 * LINE CURRENT
 ILOAD line_out 0 DC 0.1 AC 1
 

@@ -17,6 +17,7 @@ XBR rst_n vbench vbench 0 sg13g2_buf_1
 
 * SEQUENCER
 XSEQ clk rst_n pd en_bias en_amp clamp_n ready vdd_dig 0 didt_seq
+XLR ready_load ready vbench 0 sg13g2_buf_1
 
 * LINE AND COIL
 VLINE line_in 0 1.2
@@ -25,8 +26,7 @@ ILOAD line_out 0 0.1
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n vbench vbench vbench vbench vbench vbench vbench
-+ vbench vbench vbench vbench ready vbench flag_hi flag_lo didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n vbench vbench vbench vbench vbench vbench vbench didt_core
 CLP outp 0 300f
 CLN outn 0 300f
 

@@ -9,10 +9,6 @@ di/dt monitor sensitivity on ramps of +-20 mA/ns, trimmed
 * SUPPLIES
 VDD vdd 0 {vdd}
 
-* WINDOW AT CODE 8, FLAGS HELD CLEAR
-.param thr_code=8
-VCLR flag_clr 0 {vdd_dig}
-
 * LINE CURRENT
 * The slope changes over 0.2 ns at each corner of the ramp, to keep the edges finite.
 ILOAD line_out 0 PWL(0 0.1 20n 0.1 20.2n 0.102 28n 0.258 28.2n 0.260 40n 0.260 40.2n 0.258 48n 0.102 48.2n 0.100 60n 0.100)

@@ -16,20 +16,12 @@ VT4 trim4 0 {vdd_dig * (floor(abs(trim_code) / 16) - 2 * floor(abs(trim_code) / 
 VT5 trim5 0 {vdd_dig * (floor(abs(trim_code) / 32) - 2 * floor(abs(trim_code) / 64))}
 VT6 trim6 0 {trim_code > 0 ? vdd_dig : 0}
 
-* WINDOW CODE
-* The deck sets thr_code, 0 to 15, and drives flag_clr.
-VH0 thr0 0 {vdd_dig * (floor(thr_code) - 2 * floor(thr_code / 2))}
-VH1 thr1 0 {vdd_dig * (floor(thr_code / 2) - 2 * floor(thr_code / 4))}
-VH2 thr2 0 {vdd_dig * (floor(thr_code / 4) - 2 * floor(thr_code / 8))}
-VH3 thr3 0 {vdd_dig * (floor(thr_code / 8) - 2 * floor(thr_code / 16))}
-
 * LINE AND COIL
 VLINE line_in 0 1.2
 XCOIL line_in line_out coilp coiln didt_coil
 RLOAD line_out 0 1k
 
 * MACRO AND LOAD
-XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ thr0 thr1 thr2 thr3 on flag_clr flag_hi flag_lo didt_core
+XDUT vdd 0 coilp coiln outp outn en_bias en_amp clamp_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 didt_core
 CLP outp 0 300f
 CLN outn 0 300f

@@ -1,13 +1,9 @@
 .subckt didt_core vdd vss coilp coiln outp outn en_bias en_amp clamp_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ thr0 thr1 thr2 thr3 en_win flag_clr flag_hi flag_lo
 
 * CONTROL BUFFERS
 XBB en_bias_i en_bias vdd vss sg13g2_buf_1
 XBA en_amp_i en_amp vdd vss sg13g2_buf_1
 XBC clamp_n_i clamp_n vdd vss sg13g2_buf_1
-XBW en_win_i en_win vdd vss sg13g2_buf_1
-XBH flag_hi flag_hi_i vdd vss sg13g2_buf_1
-XBL flag_lo flag_lo_i vdd vss sg13g2_buf_1
 
 * REFERENCE
 XBIAS vdd vss en_bias_i nbias vcm didt_bias
@@ -20,8 +16,5 @@ XC vdd vss outp outn clamp_n_i en_amp_i didt_clamp
 
 * OFFSET TRIM
 XT vdd vss nbias en_amp_i trim0 trim1 trim2 trim3 trim4 trim5 trim6 s1p s1n didt_trim
-
-* EXCURSION WINDOW
-XW vdd vss s2p s2n nbias en_amp_i en_win_i flag_clr thr0 thr1 thr2 thr3 flag_hi_i flag_lo_i didt_window
 
 .ends didt_core

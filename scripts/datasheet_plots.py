@@ -162,37 +162,12 @@ def row_start(runs):
     runs.save(figure, "didt_row_start.png", "model", "tt (model, noise at 105 C)")
 
 
-# FLAGS OVER ROW-START SURGES
-# The surges are the catch bench's pulses, each a 2 ns rise followed by a slow return.
-def window_flags(runs):
-    folder = runs.folder("window_catch", ["tt"]) / "tt"
-    table = sim_runs.read_table(folder / "catch.txt", ("time", "iline", "vd", "v(flag_hi)", "v(flag_lo)"))
-    time = [t * 1e9 for t in table["time"]]
-
-    figure, (current, output, flags) = plt.subplots(3, 1, sharex=True, figsize=(6, 5.4), height_ratios=(2, 2, 1.4))
-    current.plot(time, [1e3 * value for value in table["iline"]], linewidth=1)
-    current.set_ylabel("line current (mA)")
-    output.plot(time, [1e3 * value for value in table["vd"]], linewidth=1)
-    output.set_ylabel("outp - outn (mV)")
-    flags.plot(time, table["v(flag_hi)"], linewidth=1.5, label="flag_hi")
-    flags.plot(time, table["v(flag_lo)"], linewidth=1, linestyle="--", label="flag_lo")
-    flags.set_ylabel("flags (V)")
-    flags.legend(loc="upper left", fontsize=7)
-    for start, label in ((50, "0.67x"), (200, "-0.67x"), (350, "1.5x"), (500, "-1.5x")):
-        current.text(start + 5, 0.9 * max(1e3 * value for value in table["iline"]), label, fontsize=7)
-    for axis in (current, output, flags):
-        axis.grid(True, alpha=0.3)
-    flags.set_xlabel("time (ns), code 8, pulses of 2 ns at 0.67 and 1.5 times 32 mA/ns")
-    runs.save(figure, "didt_window_flags.png", "window_catch", "tt")
-
-
 FIGURES = {
     "response": response,
     "linearity": linearity,
     "noise": noise,
     "wake_up": wake_up,
     "row_start": row_start,
-    "window_flags": window_flags,
 }
 
 

@@ -13,15 +13,13 @@ BUDGETS = {
     "nbias": 30,
 }
 
-LEAVES = ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp", "didt_trim", "didt_window")
+LEAVES = ("didt_bias", "didt_stage1", "didt_stage2", "didt_follower", "didt_clamp", "didt_trim")
 
-# LOADS OF THE TAPPING LEAVES (fF)
-# The extraction does not tell a tap's wires from the pair's own, so the whole top-level share of the net
-# is counted with the tapping leaf's own capacitance.
-TAPS = {
-    "didt_trim": ({"s1p": "outp", "s1n": "outn"}, 10),
-    "didt_window": ({"s2p": "inp", "s2n": "inn"}, 40),
-}
+# LOAD OF THE TRIM DAC ON STAGE 1 (fF)
+# The extraction does not tell the DAC's taps from the pair's own wires, so the whole top-level share of
+# the net is counted with the DAC's own capacitance.
+DAC_PORTS = {"s1p": "outp", "s1n": "outn"}
+DAC_BUDGET = 10
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -128,21 +126,18 @@ def shares(macro, hierarchy, leaf_dir, top="didt_core"):
     return [(net, *rows[net], budget) for net, budget in BUDGETS.items()]
 
 
-def tap_loads(macro, hierarchy, leaf_dir, top="didt_core"):
-    """For each tapped net: the tapping leaf, its own capacitance on its port, the top-level share and their sum,
-    in fF."""
+def dac_loads(macro, hierarchy, leaf_dir, top="didt_core"):
+    """For each stage-1 output: the DAC's own capacitance on its port, the top-level share and their sum, in fF."""
     _, _, macro_caps = read_subckt(macro, top)
     leaves = {cell: read_subckt(Path(leaf_dir) / f"{cell}.spice", cell) for cell in LEAVES}
-    joins = joined_ports(hierarchy, top, leaves)
+    rows = split(macro_caps, leaves, joined_ports(hierarchy, top, leaves), DAC_PORTS, macro)
     loads = []
-    for cell, (ports, budget) in TAPS.items():
-        rows = split(macro_caps, leaves, joins, ports, macro)
-        caps = leaves[cell][2]
-        for net, port in ports.items():
-            if port not in caps:
-                raise NetlistError(f"{cell}: port {port} carries no capacitance")
-            own = caps[port] * 1e15
-            loads.append((net, cell, own, rows[net][2], own + rows[net][2], budget))
+    for net, port in DAC_PORTS.items():
+        caps = leaves["didt_trim"][2]
+        if port not in caps:
+            raise NetlistError(f"didt_trim: port {port} carries no capacitance")
+        own = caps[port] * 1e15
+        loads.append((net, own, rows[net][2], own + rows[net][2], DAC_BUDGET))
     return loads
 
 
@@ -162,7 +157,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = shares(args.macro, args.hierarchy, args.leaves)
-        loads = tap_loads(args.macro, args.hierarchy, args.leaves)
+        loads = dac_loads(args.macro, args.hierarchy, args.leaves)
     except NetlistError as error:
         print(f"wire_budget: {error}", file=sys.stderr)
         return 1
@@ -174,12 +169,12 @@ def main(argv=None):
         over += state == "over"
         print(f"| {net} | {total:.2f} | {own:.2f} | {top:.2f} | {budget} | {state} |")
     print()
-    print("| Net | Tapping leaf | Leaf's own (fF) | Top level (fF) | Load (fF) | Budget (fF) | |")
-    print("|---|---|---|---|---|---|---|")
-    for net, cell, own, top, load, budget in loads:
+    print("| Stage-1 output | DAC's own (fF) | Top level (fF) | DAC load (fF) | Budget (fF) | |")
+    print("|---|---|---|---|---|---|")
+    for net, own, top, load, budget in loads:
         state = "within" if load <= budget else "over"
         over += state == "over"
-        print(f"| {net} | {cell} | {own:.2f} | {top:.2f} | {load:.2f} | {budget} | {state} |")
+        print(f"| {net} | {own:.2f} | {top:.2f} | {load:.2f} | {budget} | {state} |")
     return 1 if over else 0
 
 

@@ -26,46 +26,36 @@ def test_top_share_is_macro_less_leaves():
     rows = rows_of()
     assert rows["coilp"] == pytest.approx((16.6, 14.6, 2.0))
     assert rows["coiln"] == pytest.approx((18.5, 15.5, 3.0))
-    assert rows["s2n"] == pytest.approx((51.0, 43.5, 7.5))
+    assert rows["s2n"] == pytest.approx((19.0, 11.5, 7.5))
 
 
 def test_every_leaf_on_a_net_counts():
     rows = rows_of()
-    assert rows["nbias"] == pytest.approx((114.0, 94.0, 20.0))
+    assert rows["nbias"] == pytest.approx((110.0, 90.0, 20.0))
     assert rows["outp"] == pytest.approx((21.0, 14.0, 7.0))
 
 
 def test_coupling_counts_on_both_nets():
     rows = rows_of()
-    assert rows["s2p"] == pytest.approx((51.0, 50.0, 1.0))
+    assert rows["s2p"] == pytest.approx((21.0, 20.0, 1.0))
 
 
 def test_over_budget_fails(capsys):
     status = wire_budget.main(["--macro", case("didt_core.spice"), "--leaves", CASES, "--hierarchy", HIERARCHY])
     assert status == 1
-    assert "| s2n | 51.00 | 43.50 | 7.50 | 6 | over |" in capsys.readouterr().out
+    assert "| s2n | 19.00 | 11.50 | 7.50 | 6 | over |" in capsys.readouterr().out
 
 
 def test_within_budget_passes(capsys):
     status = wire_budget.main(["--macro", case("within_core.spice"), "--leaves", CASES, "--hierarchy", HIERARCHY])
     assert status == 0
-    assert "| s2n | 46.00 | 43.50 | 2.50 | 6 | within |" in capsys.readouterr().out
-
-
-def tap_rows(macro="within_core.spice", leaves=CASES):
-    return {(cell, net): rest for net, cell, *rest in wire_budget.tap_loads(case(macro), HIERARCHY, leaves)}
+    assert "| s2n | 14.00 | 11.50 | 2.50 | 6 | within |" in capsys.readouterr().out
 
 
 def test_dac_load_adds_its_own_to_the_top_share():
-    loads = tap_rows()
-    assert loads["didt_trim", "s1p"] == pytest.approx([3.0, 1.0, 4.0, 10])
-    assert loads["didt_trim", "s1n"] == pytest.approx([3.5, 0.5, 4.0, 10])
-
-
-def test_window_load_adds_its_own_to_the_top_share():
-    loads = tap_rows()
-    assert loads["didt_window", "s2p"] == pytest.approx([30.0, 1.0, 31.0, 40])
-    assert loads["didt_window", "s2n"] == pytest.approx([32.0, 2.5, 34.5, 40])
+    loads = {net: rest for net, *rest in wire_budget.dac_loads(case("within_core.spice"), HIERARCHY, CASES)}
+    assert loads["s1p"] == pytest.approx([3.0, 1.0, 4.0, 10])
+    assert loads["s1n"] == pytest.approx([3.5, 0.5, 4.0, 10])
 
 
 def test_dac_load_over_budget_fails(tmp_path, capsys):
@@ -75,17 +65,7 @@ def test_dac_load_over_budget_fails(tmp_path, capsys):
     heavy.write_text(heavy.read_text().replace("Cw3 s1p vss 1.8e-14", "Cw3 s1p vss 2.45e-14"))
     status = wire_budget.main(["--macro", str(heavy), "--leaves", str(tmp_path), "--hierarchy", HIERARCHY])
     assert status == 1
-    assert "| s1p | didt_trim | 3.00 | 7.50 | 10.50 | 10 | over |" in capsys.readouterr().out
-
-
-def test_window_load_over_budget_fails(tmp_path, capsys):
-    for name in os.listdir(CASES):
-        shutil.copy(case(name), tmp_path / name)
-    heavy = tmp_path / "within_core.spice"
-    heavy.write_text(heavy.read_text().replace("Cw7 s2n vss 9e-15", "Cw7 s2n vss 1.5e-14"))
-    status = wire_budget.main(["--macro", str(heavy), "--leaves", str(tmp_path), "--hierarchy", HIERARCHY])
-    assert status == 1
-    assert "| s2n | didt_window | 32.00 | 8.50 | 40.50 | 40 | over |" in capsys.readouterr().out
+    assert "| s1p | 3.00 | 7.50 | 10.50 | 10 | over |" in capsys.readouterr().out
 
 
 # BROKEN INPUTS

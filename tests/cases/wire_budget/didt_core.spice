@@ -14,7 +14,4 @@ Cw9 outn vss
 + 2.2e-14
 Cw10 nbias vss 1.1e-13
 Cw11 vcm vss 2.5e-14
-Cw12 s2p vss 3e-14
-Cw13 s2n vss 3.2e-14
-Cw14 nbias vss 4e-15
 .ends didt_core
