@@ -3,7 +3,7 @@ Design review
 
 The plan of the macro was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below names the case that failed, how badly, what was changed, and the bench, test or run that now covers it. Rows that point at a part not built yet say so, and the part stands in the pending list of the sign-off (``signoff/pending``).
 
-The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated, and cases met later on the circuits, at the crossings of the operating range and in the layout. The third table holds the findings of a reading of the plan and the first build against the work on the drawn core and the model. The fourth holds the findings of a reading of the plan's work beyond the specification (the drawn macro, the clock gate and the offset trim), with the cases met while the macro was drawn.
+The second table holds cases from a second reading of the plan and the specification, in which nothing was simulated, and cases met later on the circuits, at the crossings of the operating range and in the layout. The third table holds the findings of a reading of the plan and the first build against the work on the drawn core and the model. The fourth holds the findings of a reading of the plan's work beyond the specification (the drawn macro, the clock gate and the offset trim), with the cases met while the macro was drawn. The fifth holds the findings of a reading of the plan's second part beyond the specification (the excursion window and the ground-line pickup) that the work so far covers, with the cases met while the window was designed.
 
 Review of the plan
 ------------------
@@ -240,3 +240,54 @@ WR2-1 to WR2-6 come from a reading of the specification, the plan with its secti
      - planted fault
      - Caught by the DAC's LVS, which finds an extra device terminal on outp and one missing on outn (``signoff run signoff/didt_trim.toml``).
      - ``[[fault]]`` of ``signoff/didt_trim.toml``, fails = "lvs".
+
+Review of the excursion window and the routed sequencer
+-------------------------------------------------------
+
+WR3-2 to WR3-4 come from a reading of the specification, the plan with its second part beyond the specification, and the drawn and trimmed macro. WN-1 and WN-2 were met while the window was designed. The window is designed on its schematic and is not drawn yet, so every row that covers it on the macro stands in ``signoff/pending`` (note on the excursion window on the schematic core). No fresh review was held of the window as designed, whose input and threshold devices are split in halves rather than at their drains (WN-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR3-2
+     - Comparator pairs sized to hold 8 fF on each s2 node give about 11 mV of offset for a comparator, and pairs sized for 2 mV put about 94 fF on s2, which takes the chain below 300 MHz at ss_cold.
+     - breaks window_trip or bandwidth
+     - One input pair on s2, cascoded, serving both comparators, and a threshold pair on the ladder side. The input devices put about 35 fF on each s2 node, and the chain kept 625 MHz at ss_cold with the window on the schematic core. The comparator's sigma is 7.6 to 9.9 mV at s2, not the 3 mV planned (WN-1).
+     - Row window_trip_block of ``signoff/didt_window.toml`` on the schematic. Rows window_trip and window_trip_mismatch of the macro, in ``signoff/pending`` until the window is placed.
+   * - WR3-3
+     - Kickback judged as code 1 against code 0 would compare two different loads on s2, 3 to 5 fF apart, and read 2.5 to 4 mV on a good design.
+     - breaks window_kickback on a good design
+     - Code 1 against code 15 over a ramp train of ±40 mA/ns (``benches/window_kickback.sp``). It read 0.43 to 0.59 mV on the schematic core.
+     - Row window_kickback, in ``signoff/pending`` until the window is placed.
+   * - WR3-4
+     - The routed sequencer held 64 cells and leaked 1.15 uA at ff_hot against 0.68 uA for the synthesised netlist that the power-down benches simulated, because 13 hold cells were added to meet a 0.15 ns repair margin.
+     - breaks pd_current once the window is added
+     - The flow repairs hold to 0.05 ns, leaves the ports unbuffered and places no CTS dummy load, and ``make`` builds the routed netlist, which the pd and pd_clock benches simulate. It holds 45 cells and draws 0.75 uA at ff_hot (note on the power-down current with the clock running).
+     - Rows pd_current, pd_current_clock_running, seq_setup_slack and seq_hold_slack of ``signoff/didt.toml``.
+   * - TL-5
+     - Closed. The kit's latch clock gate drew 1.66 uA with the clock running in power-down.
+     - missed pd_current_clock_running
+     - The gate is the kit's AND of clk with run. Its shortened first pulse moves the release by at most one edge, which seq_sim's model now accepts at each of its 20 release and 20 entry phases (note on the power-down current with the clock running).
+     - Row pd_current_clock_running and fault seq_clock_ungated_in_pd of ``signoff/didt.toml``, and row seq_bench.
+   * - WN-1
+     - With each input and threshold drain split into two cascodes, one a comparator, the cascodes' own mismatch divided the current, and the trip's sigma was 11.6 and 17.3 mV at s2 at tt.
+     - breaks window_trip_mismatch
+     - Each device is two halves with drains and cascodes of their own (note on the trip spread from cascodes splitting a shared drain).
+     - Row window_trip_block on the schematic, and ``signoff sim signoff/didt_window.toml window --samples``.
+   * - WN-2
+     - The first decision stage set a flag 3.1 ns after a held step of 55 mV over the threshold at tt and 4 ns at ss_cold, so a 2 ns pulse at 1.5 times the threshold set nothing. A faster, smaller PMOS mirror then lacked headroom at ss_hot_low and tripped 50 mV early.
+     - breaks window_catch and window_trip
+     - A 2/0.5 um pair on 30 uA into a 3/0.2 um mirror (note on the window's decision stage). The catch read 0 wrong outcomes at every corner on the schematic core.
+     - Row window_catch, in ``signoff/pending`` until the window is placed.
+   * - WF-1, WF-2
+     - The planted slips of the window: its threshold pair's inputs crossed in the schematic and the layout alike, and a tree switch drawn onto the wrong tap in the layout alone.
+     - planted faults
+     - Not built yet, because both need the window's layout.
+     - ``signoff/pending`` (window_faults).
+
