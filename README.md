@@ -2,7 +2,7 @@
 
 This is a hard analog macro that measures the slew of a supply current on chip, for the readout of a CMOS image sensor. The monitored supply line runs straight over a spiral pickup coil. The coil's voltage M·di/dt is amplified differentially to 3 mV per mA/ns with a bandwidth above 300 MHz, so the row-start current surge behind row-wise banding is captured with its phase intact. A small sequencer wakes the macro from power-down in a fixed order and reports ready.
 
-The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A 7-bit sign-magnitude DAC on the stage-1 outputs trims the output offset, and the sequencer stops its own clock in power-down. The whole macro, didt_core, is drawn as one cell: the six analog leaves from the kit's PCells and three kit buffers on the control pins, placed and wired by one top-level script. Every bench that instantiates the macro simulates the extraction of that cell.
+The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm reference biases every stage, so gm·R, and with it the gain, tracks over process, supply and temperature. A 7-bit sign-magnitude DAC on the stage-1 outputs trims the output offset, and the sequencer stops its own clock in power-down with the kit's AND gate. The whole macro, didt_core, is drawn as one cell: the six analog leaves from the kit's PCells and three kit buffers on the control pins, placed and wired by one top-level script. Every bench that instantiates the macro simulates the extraction of that cell. An excursion window, didt_window, which latches a flag when the di/dt passes a coded threshold of either sign, is designed on its schematic with its own block bench, but is not drawn yet, so it is not placed in the drawn macro and its rows stand in `signoff/pending` (note on the excursion window on the schematic core).
 
 ```
   vsup --R1--L1--> rows of the image sensor
@@ -12,16 +12,15 @@ The amplifier uses sg13_lv devices and rppd resistors only. A constant-gm refere
     Rb              Rb              to vcm, open in power-down
     |                |
   [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
-        ^          |        ^          |           ^                         |
-        |   [didt_trim] <- trim[6:0]   +-> s2p, s2n [didt_window] -> flag_hi, flag_lo
-        |    0 to 63 units from s1p or s1n      ^ thr[3:0], en_win, flag_clr   [didt_clamp]
+        ^          |        ^                      ^                         |
+        |   [didt_trim] <- trim[6:0], sinks 0 to 63 units from s1p or s1n    [didt_clamp]
         +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+
-  clk, rst_n, pd -> didt_seq (AND clock gate, off in power-down) -> en_bias, en_amp, clamp_n, ready -> en_win
+  clk, rst_n, pd -> didt_seq (AND clock gate, off in power-down) -> en_bias, en_amp, clamp_n, ready
 ```
 
 ## Results
 
-The figures below come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23 (`signoff run signoff/didt.toml`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF OPEN: every row was met but the project's row pd_current_clock_running, which stands in `signoff/pending` with its planted fault. Only a last line of SIGNOFF PASS is signed off, so this configuration is not. signoff labels every other row "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the synthesised sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built and met.
+The figures below come from the sign-off run of `signoff/didt.toml` that `make test` made in a clean clone on 2026-12-23 (`.ci/run`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF PASS, and signoff labels every row "met", with no block left on the schematic. The benches that instantiate the macro simulate the extraction of the whole drawn didt_core (capacitance only), with its leaves, kit buffers and top-level wires. The kit cells around it (the benches' control drivers and the routed sequencer in the power-down benches) are their kit layouts extracted. The model's figures at the other corners are in `doc/model.md`. ss_hot_low is ss, 1.08 V, 105 C with wcs passives, a crossing of the operating range that the sign-off holds besides the locked corners. Mismatch rows take 10 fixed-seed samples at each corner that they name. Every row of the specification is built and met.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Mismatch samples | State |
 |---|---|---|---|---|---|---|---|
@@ -44,30 +43,30 @@ The figures below come from one sign-off run of `signoff/didt.toml` in the work 
 | trimmed_offset (project row), output offset at the code found | at most 1 mV | | | | | worst 0.39 at tt, 0.25 at ss_cold, 0.53 at ff_hot, 0.35 at ss_hot_low | met |
 | trim_range (project row), code +63 less code −63 | at least 60 mV | 104.0 | 69.3 | 141.0 | 96.0 | | met |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | | met |
-| pd_current, clock stopped, core and sequencer, every trim pin high | at most 2 uA | | | 1.19 | | | met |
-| pd_current_clock_running (project row), 100 MHz clock running | at most 2 uA | | | 2.85 | | | missed, in `signoff/pending` |
+| pd_current, clock stopped, core and routed sequencer, every trim pin high | at most 2 uA | | | 1.26 | | | met |
+| pd_current_clock_running (project row), 100 MHz clock running | at most 2 uA | | | 1.26 | | | met |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | | met |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | | met |
 | seq_bench, failures | 0 | 0 | | | | | met, Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | | met, Icarus |
 | model_agreement, model against the transistors | at most 5% | 0.26 | | | | | met, model against the extracted macro |
 | model_sensitivity, predicted from block runs | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | | met, model from extracted block runs |
-| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.82, 0.148 | | | | | met, OpenROAD flow |
+| seq_setup_slack, seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.88, 0.094 | | | | | met, OpenROAD flow |
 | seq_route, detailed-route violations | 0 | 0 | | | | | met, OpenROAD flow |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | | | | | 43.2 to 58.4 at tt | met |
 | current_rebuild (stretch) | at most 5 mA rms | 3.80 | | | | | met, model from extracted block runs |
 
-The same sign-off run caught four planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95), the slot counter not cleared by pd (seq_bench, 241 failures) and the clock gate's enable tied high (seq_bench, 79 failures). The last slip is also aimed at pd_current_clock_running, which cannot show a catch while the good design misses it, so that fault stands in `signoff/pending` too.
+The same sign-off run caught the five planted faults of the configuration: stage 2's inputs crossed in the schematic and the layout alike (sensitivity -2.92 at tt), stage 1's degeneration resistor at a quarter length in both (model_sensitivity 3.95), the slot counter not cleared by pd (seq_bench, 241 failures), and the clock gate's run input tied high, once aimed at pd_current_clock_running (37.0 uA at ff_hot on the routed netlist of the patched RTL) and once at seq_bench (79 failures).
 
 The settling figures are 0.00 mV because the differential output has stopped moving, to within about 1 uV, well before 1 us. In the first cut's schematic, one ff_hot mismatch sample of the function bench rerun with extra probes settled about 10 ns after clamp_n rose, 592 ns after enable. That probe was not repeated on the drawn macro. With mismatch the output has an offset of its own, so the bench does see the wake-up (note on wake-up settling read on a matched core, in `doc/notes/`).
 
-Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.51 uA) and the synthesised sequencer (0.67 uA), with the clock stopped and every trim pin held high. The sequencer gates its own clock in power-down. With the 100 MHz clock left running the macro draws 2.85 uA at ff_hot, against 28.3 uA before the gate. pd_current_clock_running is not met because the kit's clock gate alone draws 1.66 uA through its own clock inverters (note on the power-down current with the clock running, in `doc/notes/`). Three recorded attempts on the sequencer brought the figure from 3.10 to 2.79 uA before the trim DAC added its 0.05 uA of leakage.
+Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.51 uA) and the routed sequencer (0.75 uA, 45 cells), with the clock stopped and every trim pin held high. The sequencer gates its own clock in power-down with the kit's AND of clk and run, so only the gate's input sees the clock, and with the 100 MHz clock left running the macro draws 1.26 uA at ff_hot. The kit's latch clock gate used before drew 1.66 uA by itself, and the macro 2.85 uA (note on the power-down current with the clock running, in `doc/notes/`).
 
 The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code, trim_range of the run above over 126 codes, is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 0.4%.
 
 ### Drawn cells
 
-Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. The trim DAC's bench drives two loads like stage 1's from the real reference. The benches' control drivers are the kit's buffer layout extracted in every configuration. `signoff run` of each of the seven configurations, whole, ended in SIGNOFF PASS in the work tree on 2026-12-23, with zero DRC errors and an LVS match.
+Every drawn cell has a configuration of kind analog of its own, with one row on that block alone. A leaf's block bench loads the leaf with the rest of the macro, from the core's schematic with the other leaves as schematics, and the macro's bench loads didt_core with 300 fF on each output. The trim DAC's bench drives two loads like stage 1's from the real reference. The benches' control drivers are the kit's buffer layout extracted in every configuration. `signoff run` of each of the seven configurations of drawn cells, whole, ended in SIGNOFF PASS in the same CI run, with zero DRC errors and an LVS match. `signoff/didt_window.toml` holds the window's block row, its trip at code 8 from a source of stage 2's output resistance, which was met on the schematic at 111 to 120 mV against 78 to 136 mV. It ends in SIGNOFF OPEN, because the cell has no layout yet and its DRC, LVS and extraction stand in `signoff/pending`.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Range over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
@@ -181,7 +180,7 @@ One bench at one corner is run with `signoff sim signoff/didt.toml BENCH --corne
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn cell runs DRC, LVS, extraction and the LEF check. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the seven configurations of the drawn cells after it in the order of their names, so each verdict stands on the last line of its own run and the last signoff line that CI prints is that of didt_trim, followed by the pending list.
+- `signoff`, the sign-off command of this project. It runs every bench at the locked corners and holds each figure to the specification's rows, and for a drawn cell runs DRC, LVS, extraction and the LEF check. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/didt.toml` first and the configurations of the cells after it in the order of their names, so each verdict stands on the last line of its own run and the last signoff line that CI prints is SIGNOFF OPEN didt_window, followed by the pending list. The whole of `.ci/run` took about 19 minutes on 8 cores.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), and Icarus Verilog 13.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset), with its models compiled for ngspice and its KLayout PCell library.
 - KLayout 0.30 to draw the leaves and the macro, Magic for the macro's LEF, and Magic and Netgen, which signoff runs for extraction and LVS.
