@@ -10,11 +10,10 @@ The macro measures the slew of a supply current on chip, for the readout of a CM
     Rb              Rb              to vcm, open in power-down
     |                |
   [didt_stage1 x2.45] -> [didt_stage2 x1.54] -> [didt_follower x0.85] -> outp, outn (300 fF each)
-        ^          |        ^          |           ^                         |
-        |   [didt_trim] <- trim[6:0]   +-> s2p, s2n [didt_window] -> flag_hi, flag_lo
-        |    0 to 63 units from s1p or s1n      ^ thr[3:0], en_win, flag_clr   [didt_clamp]
+        ^          |        ^                      ^                         |
+        |   [didt_trim] <- trim[6:0], sinks 0 to 63 units from s1p or s1n    [didt_clamp]
         +-------- didt_bias: constant gm, start-up, nbias, vcm ---------+
-  clk, rst_n, pd -> didt_seq (AND clock gate, off in power-down) -> en_bias, en_amp, clamp_n, ready -> en_win
+  clk, rst_n, pd -> didt_seq (AND clock gate, off in power-down) -> en_bias, en_amp, clamp_n, ready
 ```
 
 The macro is drawn as one cell, didt_core: the reference, both gain stages, the offset trim DAC, the followers and the output clamp from the kit's PCells, and three kit buffers on the control pins, wired by a top-level script. Every figure of the transistors below is simulated on the extraction of that cell (capacitance only). The coil and the supply line are a lumped bench model outside the drawn macro.
@@ -82,7 +81,7 @@ The reference settles within 205 ns of en_bias at the worst corner, ss_cold (row
 
 ## Results
 
-Every row of the specification, with the project's own rows marked. The figures come from one sign-off run of `signoff/didt.toml` in the work tree on 2026-12-23 (`signoff run signoff/didt.toml`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF OPEN, because the project's row pd_current_clock_running is missed and stands in the pending list with its fault. Every other row was met, and signoff labels each one "met", with no block on the schematic. Mismatch rows take 10 fixed-seed samples at each corner that they name.
+Every row of the specification, with the project's own rows marked. The figures come from the sign-off run of `signoff/didt.toml` that `make test` made in a clean clone on 2026-12-23 (`.ci/run`), which ran every row at every corner and then the planted faults. It ended in SIGNOFF PASS, and signoff labels every row "met", with no block on the schematic. Mismatch rows take 10 fixed-seed samples at each corner that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|
@@ -105,16 +104,16 @@ Every row of the specification, with the project's own rows marked. The figures 
 | trimmed_offset (project), residual after the search | at most 1 mV | 0.39 | 0.25 | 0.53 | 0.35 | extracted macro, worst of 10 samples |
 | trim_range (project), code +63 less code −63 | at least 60 mV | 104.0 | 69.3 | 141.0 | 96.0 | extracted macro |
 | active_power at 1.2 V, 27 C | at most 4 mW | 1.95 | 1.63 | 2.33 | 1.63 | extracted macro |
-| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.19 | | extracted macro, synthesised sequencer on the kit's extracted cells, every trim pin high |
-| pd_current_clock_running (project), 100 MHz clock running | at most 2 uA | | | 2.85, missed | | same, in `signoff/pending` |
+| pd_current, clock stopped, core and sequencer | at most 2 uA | | | 1.26 | | extracted macro, routed sequencer on the kit's extracted cells, every trim pin high |
+| pd_current_clock_running (project), 100 MHz clock running | at most 2 uA | | | 1.26 | | same |
 | bias_stability, loop-gain margin | at least 2 dB | 6.7 | 6.4 | 6.8 | 6.5 | extracted macro |
 | bias_startup | at most 300 ns | 115 | 205 | 93 | 188 | extracted reference |
 | model_agreement, model against transistors | at most 5% | 0.26 | | | | model against the extracted macro |
 | model_sensitivity | 2.25 to 3.75 mV/(mA/ns) | 2.93 | | | | model from block runs of the extracted leaves |
 | seq_bench, failures | 0 | 0 | | | | Icarus |
 | seq_reset, unknown outputs | 0 | 0 | | | | Icarus |
-| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.82 | | | | OpenROAD flow |
-| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.148 | | | | OpenROAD flow, 2 ps short of the flow's 0.15 ns repair margin |
+| seq_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 3.88 | | | | OpenROAD flow |
+| seq_hold_slack, slow and fast libraries, 5% derate | at least 0 ns | 0.094 | | | | OpenROAD flow, repair margin 0.05 ns |
 | seq_route, detailed-route violations | 0 | 0 | | | | OpenROAD flow |
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | 43.2 to 58.4 | | | | extracted macro, 10 samples |
 | current_rebuild (stretch) | at most 5 mA rms | 3.80 | | | | model from block runs of the extracted leaves |
@@ -128,11 +127,13 @@ The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sig
 | Case | vdd | vdd_dig | Total | Run |
 |---|---|---|---|---|
 | Active, tt, 1.2 V, 27 C | 1.62 mA | | 1.95 mW | extracted macro, power bench of the sign-off run |
-| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.51 uA | 0.67 uA | 1.19 uA | extracted macro and synthesised sequencer, pd bench of the sign-off run |
-| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.51 uA | 2.34 uA | 2.85 uA | the same, pd_clock bench of the sign-off run |
+| Power-down, clock stopped, ff, 1.32 V, 105 C | 0.51 uA | 0.75 uA | 1.26 uA | extracted macro and routed sequencer, pd bench of the sign-off run |
+| Power-down, 100 MHz clock running, ff, 1.32 V, 105 C | 0.51 uA | 0.75 uA | 1.26 uA | the same, pd_clock bench of the sign-off run |
+| Power-down, clock stopped, synthesised sequencer and latch clock gate | 0.51 uA | 0.67 uA | 1.19 uA | the pd bench of the earlier design's sign-off run (2026-12-23) |
+| Power-down, 100 MHz clock running, latch clock gate | 0.51 uA | 2.34 uA | 2.85 uA | the pd_clock bench of the same earlier run |
 | Power-down, 100 MHz clock running, before the clock gate | 0.46 uA | 27.8 uA | 28.3 uA | the same bench on the earlier design, ungated and without the trim DAC (`signoff sim signoff/didt.toml pd_clock --corner ff_hot`, 2026-12-23) |
 
-In power-down the specification's 2 uA holds with the clock stopped. Both power-down benches hold every trim pin high from vdd_dig, because the pins keep their code in power-down. The sequencer is its synthesised netlist (the flow's own synthesis, 40 cells with 11 flops and the clock gate) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. Only the clock gate sees the clock then, and its own clock inverters draw 1.66 uA of the sequencer's figure. The project's row for this case (pd_current_clock_running, at most 2 uA) is therefore not met (note on the power-down current with the clock running). The last line is kept for comparison. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
+In power-down the specification's 2 uA holds with the clock stopped. Both power-down benches hold every trim pin high from vdd_dig, because the pins keep their code in power-down. The sequencer is its routed netlist (the stock flow to the final netlist, 45 cells with 11 flops and the AND clock gate, built by `make`) on the kit's standard cells, each simulated as its kit layout extracted, fed from vdd_dig, with pd and rst_n high. The running-clock line is the same bench with a 100 MHz clock through a kit buffer from 700 ns on, averaged over 20 cycles after ten of warm-up. Only the AND gate's input sees the clock then, charged by the clock's own driver, so the sequencer draws the same as with the clock stopped. The kit's latch clock gate that the earlier design used drew 1.66 uA through its own clock inverters (note on the power-down current with the clock running). The last lines are kept for comparison. The bench drivers of clk, pd and rst_n sit on a supply of their own and are not counted.
 
 ## Offset trim
 
@@ -220,3 +221,19 @@ The model's gains agree with the block runs within 0.1%, because every term of t
 ## Sequencer
 
 didt_seq is synthesised and placed and routed by the kit's stock OpenROAD flow (`flow/`, `scripts/seq_flow.py`), timed at the slow and fast libraries with a 5% derate on a 10 ns clock. The routed netlist holds 45 cells, 11 of them flops, on a 96 × 94.5 um die, and the power-down benches simulate it. The clock gate sg13g2_and2_1 is instantiated in the RTL, and the clock tree is built behind it with no dummy load. pd and rst_n reach only set and reset pins and the gate's enable input, so they carry a 5 ns bound instead of a clock check. They also carry an input delay of zero, because OpenSTA counts the gate's enable check as unconstrained without a clocked arrival. In the seq_flow bench (`signoff sim signoff/didt.toml seq_flow`) the worst setup slack is 3.88 ns at the slow library and the worst hold slack 0.094 ns at the fast library. The flow repairs hold to a margin of 0.05 ns and leaves the ports unbuffered, because every hold delay cell and port buffer leaks in power-down.
+
+## Excursion window
+
+didt_window compares stage 2's outputs with a threshold of either sign and latches flag_hi or flag_lo until flag_clr. It is designed on its schematic (`circuit/didt_window.spice`) but not drawn yet, so it is not placed in didt_core and none of the figures above includes it. One cascoded NMOS input pair on s2p and s2n, split in a half for each comparator, and a copy of it on two taps of an rppd ladder feed both comparators' resistor loads, followed by a decision stage, an inverter and a NOR latch. thr[3:0] selects the tap through a binary tree of transmission gates, and code 0 turns the window off.
+
+| Figure | Value | Run |
+|---|---|---|
+| Trip at s2 at code 8, block bench | 111 to 120 mV at tt, ss_cold and ff_hot | `signoff run signoff/didt_window.toml`, schematic |
+| Trip at code 8 in the macro, after the trim search | 27.1 to 35.1 mA/ns over the four corners | schematic core (note on the excursion window on the schematic core) |
+| Hysteresis at s2 | 2.1 to 5.4 mV over the four corners | development decks of the window alone (note on the window's decision stage) |
+| Comparator mismatch at s2 | 7.6 to 9.9 mV sigma | `signoff sim` of the block bench with 6 samples at tt and ss_cold, schematic |
+| Kickback, code 1 against code 15 | 0.43 to 0.59 mV | schematic core |
+| Added active power at 1.2 V, 27 C, code 8 | 0.22 mW | power bench on the schematic core |
+
+Code 1 does not yet trip within 2 to 6 mA/ns at every corner, and the mismatch is about three times the planned 3 mV. Both stand in `signoff/pending` with the window's layout.
+
