@@ -230,10 +230,10 @@ didt_window compares stage 2's outputs with a threshold of either sign and latch
 |---|---|---|
 | Trip at s2 at code 8, block bench | 111 to 120 mV at tt, ss_cold and ff_hot | `signoff run signoff/didt_window.toml`, schematic |
 | Trip at code 8 in the macro, after the trim search | 27.1 to 35.1 mA/ns over the four corners | schematic core (note on the excursion window on the schematic core) |
-| Hysteresis at s2 | 2.1 to 5.4 mV over the four corners | development decks of the window alone (note on the window's decision stage) |
+| Hysteresis at s2 | 2.6 mV at tt, 3.0 at ss_cold, 3.1 at ss_hot_low, below the 0.2 mV step of the sweep at ff_hot | DC sweeps of development decks of the window alone, not kept |
 | Comparator mismatch at s2 | 7.6 to 9.9 mV sigma | `signoff sim` of the block bench with 6 samples at tt and ss_cold, schematic |
 | Kickback, code 1 against code 15 | 0.43 to 0.59 mV | schematic core |
 | Added active power at 1.2 V, 27 C, code 8 | 0.22 mW | power bench on the schematic core |
 
-Code 1 does not yet trip within 2 to 6 mA/ns at every corner, and the mismatch is about three times the planned 3 mV. Both stand in `signoff/pending` with the window's layout.
+Code 1 does not yet trip within 2 to 6 mA/ns at every corner, the mismatch is about three times the planned 3 mV, and the hysteresis at ff_hot is below the planned 2 mV. Both stand in `signoff/pending` with the window's layout.
 

@@ -15,4 +15,5 @@ With the window on at code 8 the chain's bandwidth was 625 MHz at ss_cold and at
 Three things are open besides the layout:
 - Code 1 is one ladder step, about 12 mV at s2, and the comparators' systematic error at ss_hot_low and ff_hot is as large as that, so window_trip_low is missed. No attempt on it has been made yet.
 - The comparator's mismatch is 7.6 to 9.9 mV sigma at s2 (note on the trip spread from cascodes splitting a shared drain), so the code-8 trip spreads to 41.7 mA/ns at ff_hot.
+- The hysteresis is 2.6 to 3.1 mV at s2 at tt, ss_cold and ss_hot_low, but below 0.2 mV at ff_hot, against the plan's 2 to 8 mV (DC sweeps of development decks of the window alone, not kept).
 - The code-8 sweep now rises at 0.06 mA/ns per ns, which the slowest samples at ss_hot_low need, and has not been rerun.
