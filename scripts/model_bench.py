@@ -280,6 +280,12 @@ def write_deck(folder, template, header, netlist, extra=(), probes_at="* DEVICE 
     return deck
 
 
+def command_inputs():
+    """Run folder, header text, netlist path and temperature that signoff gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def simulate(deck):
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
@@ -487,10 +493,7 @@ def figures(folder, table, logs):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, temp = command_inputs()
     except (KeyError, ValueError, OSError) as error:
         print(f"error: model_bench: needs the SIGNOFF_ variables of a command bench ({error})", file=sys.stderr)
         return 2

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_bench import NUMBER, ROOT, BenchError, check_log, simulate, write_deck  # noqa: E402
+from model_bench import NUMBER, ROOT, BenchError, check_log, command_inputs, simulate, write_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "trim_search.sp"
 WEIGHTS = (32, 16, 8, 4, 2, 1)
@@ -158,10 +157,7 @@ def judge(text, temp):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, temp = command_inputs()
     except (KeyError, ValueError, OSError) as error:
         print(f"error: trim_bench: needs the SIGNOFF_ variables of a command bench ({error})", file=sys.stderr)
         return 2

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_bench import NUMBER, ROOT, BenchError, simulate, write_deck  # noqa: E402
+from model_bench import NUMBER, ROOT, BenchError, command_inputs, simulate, write_deck  # noqa: E402
 from trim_bench import TEMPERATURE, check_converged, check_started, read_trail, search  # noqa: E402
 
 DECK = ROOT / "benches" / "window_trip.sp"
@@ -138,10 +137,7 @@ def main(argv=None):
     parser.add_argument("--code", type=int, choices=sorted(SWEEPS), default=8)
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, temp = command_inputs()
     except (KeyError, ValueError, OSError) as error:
         print(f"error: window_bench: needs the SIGNOFF_ variables of a command bench ({error})", file=sys.stderr)
         return 2
