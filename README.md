@@ -62,7 +62,7 @@ The settling figures are 0.00 mV because the differential output has stopped mov
 
 Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. The power-down figure holds the core (0.51 uA) and the routed sequencer (0.75 uA, 45 cells), with the clock stopped and every trim pin held high. The sequencer gates its own clock in power-down with the kit's AND of clk and run, so only the gate's input sees the clock, and with the 100 MHz clock left running the macro draws 1.26 uA at ff_hot. The kit's latch clock gate used before drew 1.66 uA by itself, and the macro 2.85 uA (note on the power-down current with the clock running, in `doc/notes/`).
 
-The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code, trim_range of the run above over 126 codes, is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 0.4%.
+The trim search finds a code in eight operating points of the macro and ends on the nearer of the two codes about zero. The step a code, trim_range of the run above over 126 codes, is 0.55 mV at ss_cold and 1.12 mV at ff_hot, so the residual stays within half a step, and the largest codes move the sensitivity by under 1%.
 
 ### Drawn cells
 
@@ -113,7 +113,7 @@ Each is made by its own make target outside CI and names its runs:
 - `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
 - `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 7 minutes).
 - `doc/mismatch.md`: sens, linearity, the wake-up's final offset and the trim search over 100 fixed-seed samples at tt (`make mismatch`, about an hour on 3 cores). Every sample meets its row. The untrimmed output offset has a sigma of 5.9 mV, and the trim leaves at most 0.43 mV.
-- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). The held code moves the output by 0.71 mV sigma at 105 C and 1.42 mV at most.
+- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). A code found at 27 C no longer cancels the offset at another temperature, because both the untrimmed offset and the step move with temperature: over these 10 samples a held code moved the output by up to 1.42 mV, and a larger population moves further.
 
 The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 
