@@ -113,7 +113,7 @@ Each is made by its own make target outside CI and names its runs:
 - `doc/img/didt_core_layout.png`: the drawn macro with its pins named (`make layout-png`).
 - `doc/model.md`: the model against the transistors at tt, ss_cold and ff_hot (`make model-sweep`, about 7 minutes).
 - `doc/mismatch.md`: sens, linearity, the wake-up's final offset and the trim search over 100 fixed-seed samples at tt (`make mismatch`, about an hour on 3 cores). Every sample meets its row. The untrimmed output offset has a sigma of 5.9 mV, and the trim leaves at most 0.43 mV.
-- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt (`make trim-drift`). A code found at 27 C no longer cancels the offset at another temperature, because both the untrimmed offset and the step move with temperature: over these 10 samples a held code moved the output by up to 1.42 mV, and a larger population moves further.
+- `doc/trim_drift.md`: the output's move when a trim code found at 27 C is held at −40 C and 105 C, over 10 fixed-seed samples at tt on the extracted macro (`make trim-drift`). A code found at 27 C no longer cancels the offset at another temperature, because both the untrimmed offset and the step move with temperature: over these 10 samples a held code moved the output by up to 1.42 mV, and a larger population moves further.
 
 The datasheet, `doc/datasheet.md`, holds the ports and pins, the wake-up timing, every row with its run, the power-down currents and the model, with curves that `make plots` remakes on the drawn macro.
 

@@ -32,8 +32,8 @@ The macro is drawn as one cell, didt_core: the reference, both gain stages, the 
 | trim5 to trim0 | didt_core | input | magnitude of the offset trim in units, trim0 the least significant, static, from vdd_dig |
 | vdd_dig | didt_seq | supply | digital supply of the sequencer, 1.08 to 1.32 V |
 | clk | didt_seq | input | 100 MHz clock |
-| rst_n | didt_seq | input | holds the power-down state while low; pd or rst_n must be held asserted while vdd_dig comes up, because the sequencer has no power-on reset of its own |
-| pd | didt_seq | input | power-down (high), taken asynchronously; pd or rst_n must be held asserted while vdd_dig comes up, because the sequencer has no power-on reset of its own |
+| rst_n | didt_seq | input | holds the power-down state while low; pd or rst_n must be held asserted while vdd_dig comes up (no power-on reset, see Wake-up) |
+| pd | didt_seq | input | power-down (high), taken asynchronously; pd or rst_n must be held asserted while vdd_dig comes up (no power-on reset, see Wake-up) |
 | ready | didt_seq | output | the output is valid (high) |
 
 ## Outline and pins
@@ -118,7 +118,7 @@ Every row of the specification, with the project's own rows marked. The figures 
 | supply_rejection at 10 MHz (stretch) | at least 20 dB | 43.2 to 58.4 | | | | extracted macro, 10 samples |
 | current_rebuild (stretch) | at most 5 mA rms | 3.80 | | | | model from block runs of the extracted leaves |
 
-Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to within about 1 uV, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. At the largest trim code the sensitivity moves by 0.01 to 0.02 mV/(mA/ns), under 1%, at every corner (rows sensitivity and sensitivity_trimmed), and the two signs agree to 0.1%.
+Rows without a figure at a corner are held at the corners that the specification names. The model's figures at ss_cold and ff_hot are in the model section below. The settling reads 0.00 mV because the differential output has stopped moving, to within about 1 uV, long before 1 us. Nonlinearity is given against one side of the fitted range (the fitted output at ±60 mA/ns), not against the peak-to-peak swing. At the largest trim code the sensitivity moves by 0.01 to 0.02 mV/(mA/ns), under 1%, at every corner (rows sensitivity and sensitivity_trimmed above, extracted macro), and the two signs agree to 0.1%.
 
 The untrimmed output offset over 100 fixed-seed mismatch samples at tt has a sigma of 5.9 mV and a worst sample of +18.0 mV (`doc/mismatch.md`, `make mismatch` on the drawn macro). No row limits it. The trim search run on each of those samples finds codes within ±21 and leaves a residual of 0.20 mV on average and 0.43 mV at most. Over the same samples the sensitivity has a mean of 2.92 mV/(mA/ns), a sigma of 0.044 and a lowest sample of 2.78, and the nonlinearity stays below 0.56%.
 
@@ -159,7 +159,7 @@ The code is found at the operating temperature, at test or in a blanking interva
 2. Set the magnitude bits from trim5 down to trim0, keeping each bit while the output has not crossed zero.
 3. End on the nearer to zero of the code found and the next magnitude up, which is always the last code tried with its bit dropped.
 
-The residual is then at most half a step. A code found at 27 C no longer cancels the offset at another temperature, because both the untrimmed offset and the step move with temperature. Over the 10 fixed-seed samples of the record of trim drift over temperature (`doc/trim_drift.md`, `make trim-drift`, tt process and supply), a code held at −40 C or 105 C moved the output by up to 1.42 mV, and a larger population moves further. A code should therefore be found again when the temperature has moved.
+The residual is then at most half a step. A code found at 27 C no longer cancels the offset at another temperature, because both the untrimmed offset and the step move with temperature. Over the 10 fixed-seed samples of the record of trim drift over temperature (`doc/trim_drift.md`, `make trim-drift`, tt process and supply, extracted macro), a code held at −40 C or 105 C moved the output by up to 1.42 mV, and a larger population moves further. A code should therefore be found again when the temperature has moved.
 
 ## Curves
 
